@@ -34,7 +34,9 @@ bench: rtl
 blocks: rtl
 	@for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER) --samples $(SAMPLES) || exit 1; done
 
+# The tests install the pinned packages that the scripts import.
 test:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

@@ -80,12 +80,15 @@ def settle_times(columns):
         raise WaveError(f"expected 3 current edges, found {len(edges)}")
 
     bounds = [time[0]] + edges + [time[-1]]
+    error = columns["v(elec)"] - columns["v(vcm)"]
     finals = []
+    plateau_errors = []
     for start, stop in zip(bounds[:-1], bounds[1:]):
         window = (time >= stop - TAIL * (stop - start)) & (time < stop)
         if not np.any(window):
             raise WaveError(f"no samples before {stop:g} s")
         finals.append(np.mean(out[window]))
+        plateau_errors.append(np.mean(error[window]))
 
     # One current level moves out by this much, so the band is 1% of the 20 uA step.
     level_step = abs(finals[1] - finals[0])
@@ -105,14 +108,15 @@ def settle_times(columns):
         else:
             settles.append(last - edge)
 
-    excursion = np.max(np.abs(columns["v(elec)"] - columns["v(vcm)"])[time >= edges[0]])
-    return settles, level_step / level, excursion
+    excursion = np.max(np.abs(error)[time >= edges[0]])
+    return settles, level_step / level, excursion, plateau_errors
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        settles, transimpedance, excursion = settle_times(read_wave(os.path.join(folder, WAVE_FILE)))
+        settles, transimpedance, excursion, plateau_errors = settle_times(
+            read_wave(os.path.join(folder, WAVE_FILE)))
     except WaveError as error:
         print(f"settle_post: {error}", file=sys.stderr)
         return 1
@@ -121,6 +125,16 @@ def main():
     print(f"settle_us = {max(settles) * 1e6:.4g}")
     print(f"step_zt_kohm = {transimpedance / 1e3:.5g}")
     print(f"elec_dev_mv = {excursion * 1e3:.4g}")
+
+    # Electrode against vcm at the end of each plateau: before, positive, negative, after
+    for index, value in enumerate(plateau_errors, start=1):
+        print(f"elec_plateau{index}_mv = {value * 1e3:.4g}")
+    print(f"elec_plateau_mv = {max(abs(value) for value in plateau_errors) * 1e3:.4g}")
+
+    # The offset at zero current is what calibration trims, so the loop's own error under
+    # current is the shift of each driven plateau from the first one.
+    shift = max(abs(plateau_errors[1] - plateau_errors[0]), abs(plateau_errors[2] - plateau_errors[0]))
+    print(f"elec_shift_mv = {shift * 1e3:.4g}")
     return 0
 
 

@@ -19,8 +19,11 @@ STOP = 65e-6
 RISE = 100e-9
 
 
-def biphasic(taus, header=None):
-    """Output of a first-order channel with one time constant a phase, and its input current."""
+def biphasic(taus, header=None, elec_error=(1e-3, -1e-3), offset=0.0):
+    """Output of a first-order channel with one time constant a phase, and its input current.
+
+    The electrode sits elec_error[0] off vcm in the positive phase and elec_error[1] in the
+    negative one."""
     time = np.linspace(0, STOP, 13001)
     levels = (0.0, LEVEL, -LEVEL, 0.0)
     current = np.zeros_like(time)
@@ -33,7 +36,9 @@ def biphasic(taus, header=None):
         start = VCM - ZT * levels[index]
         target = VCM - ZT * levels[index + 1]
         out[after] = target + (start - target) * np.exp(-(time[after] - edge) / taus[index])
-    elec = VCM + 1e-3 * current / LEVEL
+    positive = np.clip(current / LEVEL, 0, 1)
+    negative = np.clip(-current / LEVEL, 0, 1)
+    elec = VCM + offset + elec_error[0] * positive + elec_error[1] * negative
     names = header or ["time", "v(out)", "v(elec)", "v(vcm)", "@iin[current]"]
     return names, np.column_stack([time, out, elec, np.full_like(time, VCM), current])
 
@@ -78,6 +83,33 @@ def test_slowest_edge_is_reported_in_either_order(tmp_path, taus, slowest):
     values = figures(run(tmp_path).stdout)
     assert values["settle_us"] == pytest.approx(values[f"settle_edge{slowest}_us"])
     assert values["settle_us"] == pytest.approx(2 * math.log(100), rel=0.02)
+
+
+def test_plateau_errors_keep_their_sign(tmp_path):
+    write(tmp_path / "step_wave.txt", *biphasic((1e-6, 1e-6, 1e-6), elec_error=(0.4e-3, -2.5e-3)))
+    values = figures(run(tmp_path).stdout)
+    assert values["elec_plateau1_mv"] == pytest.approx(0.0, abs=0.01)
+    assert values["elec_plateau2_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert values["elec_plateau3_mv"] == pytest.approx(-2.5, rel=1e-3)
+    assert values["elec_plateau4_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("elec_error, worst", [((3e-3, -0.5e-3), 3.0), ((0.5e-3, -3e-3), 3.0)])
+def test_worst_plateau_in_either_order(tmp_path, elec_error, worst):
+    write(tmp_path / "step_wave.txt", *biphasic((1e-6, 1e-6, 1e-6), elec_error=elec_error))
+    values = figures(run(tmp_path).stdout)
+    assert values["elec_plateau_mv"] == pytest.approx(worst, rel=1e-3)
+    assert values["elec_shift_mv"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_shift_leaves_out_the_offset(tmp_path):
+    write(tmp_path / "step_wave.txt",
+          *biphasic((1e-6, 1e-6, 1e-6), elec_error=(0.2e-3, -0.7e-3), offset=-1.5e-3))
+    values = figures(run(tmp_path).stdout)
+    assert values["elec_plateau1_mv"] == pytest.approx(-1.5, rel=1e-2)
+    assert values["elec_plateau3_mv"] == pytest.approx(-2.2, rel=1e-2)
+    assert values["elec_plateau_mv"] == pytest.approx(2.2, rel=1e-2)
+    assert values["elec_shift_mv"] == pytest.approx(0.7, rel=1e-2)
 
 
 def test_unsettled_phase_reports_its_whole_length(tmp_path):
