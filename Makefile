@@ -6,8 +6,19 @@ VVP      := $(BUILD)/rtl/meason_sar.vvp
 RTL      := rtl/meason_sar.sv rtl/meason_sar_cosim.sv
 BLOCKS   := bias comp tgate follower offset opnoise codes
 PYTHON   ?= python3
+JOBS     ?= 6
+CORNERS  := tt,ss_cold,ss_hot,ff_hot,fs_hot
 
-.PHONY: all rtl chain plot bench blocks test signoff clean
+# Crossings outside the locked corners, defined in bench/crossings.toml
+CROSSINGS := ff_low_1v62_hot,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_high_cold,sf_high_hot
+CROSSING_BENCHES := bias opnoise offset comp tgate loop step noise psrr
+
+# Mismatch runs outside CI
+OFFSET_SEEDS ?= 100
+CHAIN_SEEDS  ?= 10
+CHAIN_DRAW   ?= 2
+
+.PHONY: all rtl chain plot bench blocks test signoff crossings montecarlo clean
 
 all: rtl
 
@@ -41,6 +52,27 @@ test:
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# Each block's shortest bench once at every crossing, into doc/crossings_table.rst
+crossings: rtl
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/crossings/$$bench || exit 1; \
+	done
+	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings > $(BUILD)/crossings/table.rst
+	cp $(BUILD)/crossings/table.rst doc/crossings_table.rst
+
+# Offset seeds at every corner, then chain seeds on another draw at the corner of the largest LSB
+montecarlo: rtl
+	signoff sim $(CONFIG) offset --corner $(CORNERS) --samples $(OFFSET_SEEDS) -j $(JOBS) \
+	  --out $(BUILD)/montecarlo/offset
+	corner=$$($(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \
+	  --largest-lsb) && \
+	signoff sim $(CONFIG) chain --corner $$corner --samples $(CHAIN_SEEDS) --seed $(CHAIN_DRAW) -j $(JOBS) \
+	  --out $(BUILD)/montecarlo/chain
+	$(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \
+	  --chain $(BUILD)/montecarlo/chain --seed $(CHAIN_DRAW) > $(BUILD)/montecarlo/table.rst
+	cp $(BUILD)/montecarlo/table.rst doc/montecarlo_table.rst
 
 clean:
 	rm -rf $(BUILD)

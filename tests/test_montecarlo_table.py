@@ -1,0 +1,110 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "montecarlo_table.py"
+
+
+def write_sample(folder, figures):
+    folder.mkdir(parents=True)
+    lines = ["Circuit: * run", "No. of Data Rows : 1"]
+    lines += [f"{name} = {value}" for name, value in figures.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def offset_runs(root, corner, untrimmed, code0, code63, lsb=0.18):
+    for index, (offset, low, high) in enumerate(zip(untrimmed, code0, code63), start=1):
+        write_sample(root / "spec" / "offset" / f"{corner}_sample_{index}",
+                     {"untrimmed_mv": offset, "code0_mv": low, "code63_mv": high, "lsb_mv": lsb})
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def cells(stdout, first, occurrence=0):
+    """Cells of the table row whose first cell is first."""
+    lines = stdout.splitlines()
+    start = [index for index, line in enumerate(lines) if line == f"   * - {first}"][occurrence]
+    row = [first]
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        row.append(line[7:])
+    return row
+
+
+def test_known_statistics(tmp_path):
+    offset_runs(tmp_path, "tt", [1.0, -3.0, 2.0], [-5.0, -6.0, -4.0], [6.0, 4.5, 7.0])
+    result = run(tmp_path, "--corners", "tt")
+    assert result.returncode == 0, result.stderr
+    row = cells(result.stdout, "tt")
+    assert row[1] == "3"
+    assert float(row[2]) == pytest.approx(0.0, abs=1e-3)
+    assert float(row[3]) == pytest.approx(7 ** 0.5, rel=1e-3)
+    assert float(row[4]) == pytest.approx(-3.0)
+    assert float(row[5]) == pytest.approx(4.0)
+    assert float(row[6]) == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_and_room_in_either_order(tmp_path, order):
+    untrimmed = [[0.5, -2.5, 1.0][index] for index in order]
+    code0 = [[-3.0, -7.0, -5.0][index] for index in order]
+    code63 = [[8.0, 3.5, 6.0][index] for index in order]
+    offset_runs(tmp_path, "ss_cold", untrimmed, code0, code63)
+    row = cells(run(tmp_path, "--corners", "ss_cold").stdout, "ss_cold")
+    assert float(row[4]) == pytest.approx(-2.5)
+    assert float(row[5]) == pytest.approx(3.0)
+    assert float(row[6]) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("lsbs, largest", [((0.15, 0.19), "ss_hot"), ((0.19, 0.15), "tt")])
+def test_largest_lsb_corner_in_either_order(tmp_path, lsbs, largest):
+    offset_runs(tmp_path, "tt", [0.1, 0.2], [-5, -5], [5, 5], lsb=lsbs[0])
+    offset_runs(tmp_path, "ss_hot", [0.1, 0.2], [-5, -5], [5, 5], lsb=lsbs[1])
+    result = run(tmp_path, "--corners", "tt,ss_hot", "--largest-lsb")
+    assert result.stdout.strip() == largest
+
+
+def test_chain_seeds(tmp_path):
+    offset_runs(tmp_path / "offset", "tt", [0.1, 0.2], [-5, -5], [5, 5])
+    for index, (offset, code) in enumerate([(0.05, 30), (0.12, 36), (0.08, 33)], start=1):
+        write_sample(tmp_path / "chain" / "spec" / "chain" / f"tt_sample_{index}",
+                     {"offset_mv": offset, "code": code, "t_ready_us": 79.5 + index, "sat": 0})
+    result = run(tmp_path / "offset", "--corners", "tt", "--chain", tmp_path / "chain", "--seed", "2")
+    assert result.returncode == 0, result.stderr
+    row = cells(result.stdout, "tt", occurrence=1)
+    assert row[1] == "--seed 2"
+    assert float(row[3]) == pytest.approx(0.12)
+    assert row[4] == "30 to 36"
+    assert float(row[5]) == pytest.approx(82.5)
+
+
+def test_missing_samples_fail(tmp_path):
+    offset_runs(tmp_path, "tt", [0.1], [-5], [5])
+    result = run(tmp_path, "--corners", "tt,ss_cold")
+    assert result.returncode != 0
+    assert "no samples of ss_cold" in result.stderr
+
+
+def test_garbled_figure_fails(tmp_path):
+    offset_runs(tmp_path, "tt", [0.1, 0.2], [-5, -5], [5, 5])
+    log = tmp_path / "spec" / "offset" / "tt_sample_2" / "run.log"
+    log.write_text(log.read_text().replace("code0_mv = -5", "code0_mv = -5.0.1"))
+    result = run(tmp_path, "--corners", "tt")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_missing_figure_fails(tmp_path):
+    offset_runs(tmp_path, "tt", [0.1, 0.2], [-5, -5], [5, 5])
+    log = tmp_path / "spec" / "offset" / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("lsb_mv", "lsb_uv"))
+    result = run(tmp_path, "--corners", "tt")
+    assert result.returncode != 0
+    assert "no figure lsb_mv" in result.stderr
