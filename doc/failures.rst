@@ -69,6 +69,25 @@ Half unit too large
 Unbinned device length
    nfet_01v8 at L = 30 um has no model bin (the longest is 20 um) and voided the run.
 
+Long DAC unit weaker than the string
+   The first single-device unit (pfet_01v8_lvt, W = 1 um, L = 20 um) carried about 19% less
+   current than the string of 20 devices at L = 1 um that it replaced, because a long device
+   takes its parameters from another model bin. The offset bench at ss_cold gave 0.145 mV a
+   code, and code 0 reached only -4.1 mV. The unit is now 16.6 um long.
+
+Long DAC unit tracks the reference less closely
+   The reference fingers are 1 um long, and a long unit follows them less closely over process
+   and temperature than the string did. Its code step at ff_hot is 1.13 times the step at
+   ss_cold, against 0.99 times for the string, so at L = 16 um the step reached 0.204 mV at
+   ff_hot. The unit length must therefore sit between about 16.4 and 16.8 um. At 16.6 um the
+   step is 0.175 mV at ss_cold (code 0 at -5.07 mV) and 0.197 mV at ff_hot.
+
+Half unit beyond the longest bin
+   pfet_01v8_lvt is binned only up to L = 20.2 um in this kit, so a half unit of one device at
+   twice the unit length (33.2 um) stopped the offset run with "could not find a valid
+   modelname". The half unit is two unit-length devices in series, which gives 0.48 to
+   0.50 LSB at the five corners.
+
 Comparator and switches
 -----------------------
 
