@@ -55,9 +55,13 @@ signoff: rtl
 
 # Each block's shortest bench once at every crossing, into doc/crossings_table.rst
 crossings: rtl
+	@mkdir -p $(BUILD)/crossings
+	@# A missed row is a result to record; any other failure stops the target.
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-	    --out $(BUILD)/crossings/$$bench || exit 1; \
+	    --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1; status=$$?; \
+	  cat $(BUILD)/crossings/$$bench.log; \
+	  if [ $$status -ne 0 ] && ! grep -q '^row .*, missed' $(BUILD)/crossings/$$bench.log; then exit 1; fi; \
 	done
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings > $(BUILD)/crossings/table.rst
 	cp $(BUILD)/crossings/table.rst doc/crossings_table.rst
