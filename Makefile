@@ -7,9 +7,9 @@ RTL      := rtl/meason_sar.sv rtl/meason_sar_cosim.sv
 BLOCKS   := bias comp tgate follower offset opnoise codes
 PYTHON   ?= python3
 
-.PHONY: all rtl chain plot bench blocks test signoff clean
+.PHONY: all rtl layout layout-png chain plot bench blocks test signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(VVP)
 
@@ -17,6 +17,16 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s meason_sar_cosim $(RTL)
+
+# Drawn core from its script
+GDS      := $(BUILD)/gds/meason_core.gds
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(GDS)
+
+$(GDS): scripts/layout/meason_core.tcl
+	@mkdir -p $(dir $@)
+	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
 # Main job: power-up, calibration and pulses at one corner
 chain: rtl

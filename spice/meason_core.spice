@@ -3,8 +3,4 @@
 xop vdd vss vbp inp inn out da db meason_opamp
 xdac vdd vbp da db t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 half halfb meason_trimdac
 
-* WIRE LOADS
-Cwire_da da vss 15f  $ opamp to DAC array
-Cwire_db db vss 15f
-Cwire_vbp vbp vss 30f  $ bias rail along the mirror units
 .ends

@@ -3,8 +3,8 @@
 * INPUT PAIR AND TAIL
 * The pair's wells are tied to the common source to keep |Vgs| low at ss_cold.
 XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 nf=14 as=11.6 ad=10.15 ps=84.64 pd=74.06  $ 14 reference units, 56 uA
-XM1 da inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 as=147.9 ad=145 ps=1049.58 pd=1029  $ 1000 um2 for flicker, gm/Id near 17
-XM2 db inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 as=147.9 ad=145 ps=1049.58 pd=1029
+XM1 da inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6  $ 1000 um2 for flicker, gm/Id near 17
+XM2 db inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6
 
 * MIRROR LOAD
 * Three L = 8 devices in series per side, because nfet_01v8_lvt is binned only up to L = 8.
@@ -24,12 +24,5 @@ XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 p
 * The mirror pole sits at a few MHz, so only half of gm1 reaches the output at crossover.
 * Cc is sized for that half, which is why it is far below 8 pF.
 XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=20  $ about 4.8 kOhm, zero near the second pole
-XCc zc out sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF, 2.5 pF at the high corner
-
-* WIRE LOADS
-Cwire_inp inp vss 20f  $ pair gate routing
-Cwire_inn inn vss 20f
-Cwire_da da vss 10f
-Cwire_db db vss 15f  $ with the second-stage gate
-Cwire_out out vss 25f
+XCc zc out sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 m=4  $ 2.2 pF, 2.5 pF at the high corner
 .ends
