@@ -1,7 +1,7 @@
-.param unit_length = 20  $ unit current scales as 1/L; the half unit's two devices follow it
+.param unit_length = 16.6  $ 0.175 mV a code at ss_cold, 0.197 mV at ff_hot
 
 .subckt meason_trimdac_unit vdd vbp d
-XM d vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l={unit_length} nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ 1 um wide like the reference fingers
+XM d vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l={unit_length} nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ every unit and the half unit share one width
 .ends
 
 .subckt meason_trimdac vdd vbp da db t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 half halfb
@@ -10,8 +10,9 @@ XM d vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l={unit_length} nf=1 as=0.29 ad
 * half steers the half unit into db, which lowers out by half an LSB.
 
 * ARRAY MAP
-* Two rows of 35 columns under gate lines on vbp, row B mirrored about column 17. Digits are
-* bit numbers, h is the half unit and d a dummy unit (drain and source on vdd).
+* Two rows of 35 columns under gate lines on vbp. Digits are bit numbers, h is the half unit
+* and d a dummy unit (drain and source on vdd). Row B is row A turned about the centre, so
+* every bit but bit 0 has its centroid in column 17 between the rows.
 *
 *   column            1111111111222222222233333
 *           01234567890123456789012345678901234
@@ -74,7 +75,7 @@ XU4_13 vdd vbp u4 meason_trimdac_unit
 XU4_14 vdd vbp u4 meason_trimdac_unit
 XU4_15 vdd vbp u4 meason_trimdac_unit
 XU4_16 vdd vbp u4 meason_trimdac_unit
-XMa4 da tb4 u4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMa4 da tb4 u4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ at most 16 units, drop far below the units' headroom
 XMb4 db t4 u4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * BIT 3
@@ -109,12 +110,13 @@ XMa0 da tb0 u0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 p
 XMb0 db t0 u0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * HALF UNIT
-XMh_1 hm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l={unit_length} nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ two unit lengths in series give half the current
+XMh_1 hm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l={unit_length} nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ two unit lengths in series, since L = 33.2 um has no model bin
 XMh_2 uh vbp hm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l={unit_length} nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMah da half uh vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMah da half uh vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ as the bit switches
 XMbh db halfb uh vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * DUMMIES
+* Row ends, then row B column 16.
 XD1 vdd vbp vdd meason_trimdac_unit
 XD2 vdd vbp vdd meason_trimdac_unit
 XD3 vdd vbp vdd meason_trimdac_unit

@@ -8,7 +8,7 @@ set size {
     m6_finger_w    5      m6_l    1    m6_fingers   4
     cc_side        16.5   cc_nx   2    cc_ny        2
     rz_l           20
-    unit_l         20     switch_l 0.35
+    unit_l         16.6   switch_l 0.35
 }
 # Switch width for each bit (index 6 is the half unit)
 set switch_w {1 1 1 1 1 2 1}
