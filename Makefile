@@ -28,6 +28,12 @@ $(GDS): scripts/layout/meason_core.tcl
 	@mkdir -p $(dir $@)
 	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
+# doc/meason_core_layout.png from the GDS, with a Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: $(GDS)
+	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(GDS) doc/meason_core_layout.png
+
 # Main job: power-up, calibration and pulses at one corner
 chain: rtl
 	signoff sim $(CONFIG) chain --corner $(CORNER) --samples $(SAMPLES)
