@@ -21,7 +21,6 @@ dict for {key value} $size { set $key $value }
 
 # DRAWING PRIMITIVES
 drc off
-snap internal
 load meason_core -silent
 
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -263,8 +262,16 @@ for {set k 0} {$k < 2 * $load_fingers} {incr k} {
 }
 set sdnets {}
 set gnets {D}
+set load_nets {vss da db}
+foreach side {3 4} {
+    for {set i 1} {$i < $load_stack} {incr i} { lappend load_nets n${side}_$i }
+}
 foreach side $stacks k [lsearch -all $stacks *] {
-    if {$side eq "A"} { set nodes {da n3_1 n3_2 vss} } else { set nodes {db n4_1 n4_2 vss} }
+    if {$side eq "A"} { set nodes {da} } else { set nodes {db} }
+    for {set i 1} {$i < $load_stack} {incr i} {
+        lappend nodes [expr {$side eq "A" ? "n3_$i" : "n4_$i"}]
+    }
+    lappend nodes vss
     if {$k % 2} { set nodes [lreverse $nodes] }
     if {$k == 0} { lappend sdnets [lindex $nodes 0] [lindex $nodes 0] }
     foreach node [lrange $nodes 1 end] {
@@ -278,12 +285,12 @@ set load_gates [llength $gnets]
 set load_width [expr {($load_gates + 1) * $load_sdw + $load_gates * $load_l}]
 set load_x0 [expr {-$load_width / 2.0}]
 set load_y0 4.0
-set lr [mosrow $load_x0 $load_y0 $load_finger_w $load_l nfetlvt ndiff ndc $load_sdw $sdnets $gnets da none]
-set k 0
-foreach net {vss da db n3_1 n3_2 n4_1 n4_2} {
-    bus $lr $net [expr {$load_y0 + 1.0 + $k * 1.3}]
-    incr k
+proc loady {net} {
+    set pitch [expr {($::load_finger_w - 1.6) / max(1, [llength $::load_nets] - 1)}]
+    return [expr {$::load_y0 + 0.8 + $pitch * [lsearch $::load_nets $net]}]
 }
+set lr [mosrow $load_x0 $load_y0 $load_finger_w $load_l nfetlvt ndiff ndc $load_sdw $sdnets $gnets da none]
+foreach net $load_nets { bus $lr $net [loady $net] }
 set load_top [expr {$load_y0 + $load_finger_w}]
 
 # TAIL SOURCE AND SECOND-STAGE SOURCE
@@ -556,7 +563,6 @@ stack123 $rz_x $cc_top_y
 via3 $out_x $cc_bot_y
 
 # MIRROR CONNECTIONS
-proc loady {net} { return [expr {$::load_y0 + 1.0 + 1.3 * [lsearch {vss da db n3_1 n3_2 n4_1 n4_2} $net]}] }
 via2 $da_x [loady da]
 via2 $db_x [loady db]
 via2 $vss_x [loady vss]
