@@ -18,9 +18,9 @@ OFFSET_SEEDS ?= 100
 CHAIN_SEEDS  ?= 10
 CHAIN_DRAW   ?= 2
 
-.PHONY: all rtl chain plot bench blocks test signoff crossings montecarlo clean
+.PHONY: all rtl layout layout-png chain plot bench blocks test signoff crossings montecarlo clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(VVP)
 
@@ -28,6 +28,22 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s meason_sar_cosim $(RTL)
+
+# Drawn core from its script
+GDS      := $(BUILD)/gds/meason_core.gds
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(GDS)
+
+$(GDS): scripts/layout/meason_core.tcl
+	@mkdir -p $(dir $@)
+	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+# doc/meason_core_layout.png from the GDS, with a Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: $(GDS)
+	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(GDS) doc/meason_core_layout.png
 
 # Main job: power-up, calibration and pulses at one corner
 chain: rtl
