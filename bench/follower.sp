@@ -44,7 +44,7 @@ Cfb out vcm 2p
 .control
 op
 let vos_mv = (v(out) - v(inp)) * 1e3
-print v(out) v(inp) v(xcore.xop.tail) v(xcore.da) v(xcore.db) vos_mv
+echo "vos_mv = $&vos_mv"
 
 * voltage injection, then current injection; T = (Tv Ti - 1) / (Tv + Ti + 2)
 alter Vprobe ac = 1
