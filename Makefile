@@ -33,6 +33,7 @@ bench: rtl
 
 blocks: rtl
 	@for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER) --samples $(SAMPLES) || exit 1; done
+	signoff sim $(CONFIG) opshares --schematic --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -62,9 +62,7 @@ Cloadol outol vss 2p
 .control
 op
 let vos_mv = (v(out) - v(inp)) * 1e3
-print v(out) v(inp) v(xcore.xop.tail) v(xcore.da) v(xcore.db) vos_mv
-let gm1_us = @m.xcore.xop.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
-echo "gm1_us = $&gm1_us"
+echo "vos_mv = $&vos_mv"
 
 ac dec 50 1 1e9
 let gain = abs(v(outol))
@@ -74,8 +72,7 @@ let a0_db = db(gain[0])
 echo "gbw_mhz = $&gbw_mhz"
 echo "a0_db = $&a0_db"
 
-* one summary point a frequency keeps each device's contribution
-noise v(out) Vcm dec 20 10 1e6 1
+noise v(out) Vcm dec 20 10 1e6
 setplot noise1
 let en = inoise_spectrum * 1e9
 let en_10_nv = en[0]
@@ -84,18 +81,5 @@ let en_white_nv = en[100]
 echo "en_10_nv = $&en_10_nv"
 echo "en_10k_nv = $&en_10k_nv"
 echo "en_white_nv = $&en_white_nv"
-
-* INPUT-REFERRED SHARES AT 10 KHZ
-let gain = onoise_spectrum[60] / inoise_spectrum[60]
-let pair = onoise.m.xcore.xop.xm1.msky130_fd_pr__pfet_01v8_lvt[60]^2 + onoise.m.xcore.xop.xm2.msky130_fd_pr__pfet_01v8_lvt[60]^2
-let load = onoise.m.xcore.xop.xm3_1.msky130_fd_pr__nfet_01v8_lvt[60]^2 + onoise.m.xcore.xop.xm3_2.msky130_fd_pr__nfet_01v8_lvt[60]^2 + onoise.m.xcore.xop.xm3_3.msky130_fd_pr__nfet_01v8_lvt[60]^2
-let load = load + onoise.m.xcore.xop.xm4_1.msky130_fd_pr__nfet_01v8_lvt[60]^2 + onoise.m.xcore.xop.xm4_2.msky130_fd_pr__nfet_01v8_lvt[60]^2 + onoise.m.xcore.xop.xm4_3.msky130_fd_pr__nfet_01v8_lvt[60]^2
-let second = onoise.m.xcore.xop.xm6.msky130_fd_pr__nfet_01v8[60]^2 + onoise.m.xcore.xop.xm7.msky130_fd_pr__pfet_01v8_lvt[60]^2
-let en_pair_nv = sqrt(pair) / gain * 1e9
-let en_load_nv = sqrt(load) / gain * 1e9
-let en_second_nv = sqrt(second) / gain * 1e9
-echo "en_pair_nv = $&en_pair_nv"
-echo "en_load_nv = $&en_load_nv"
-echo "en_second_nv = $&en_second_nv"
 .endc
 .end

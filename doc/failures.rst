@@ -69,6 +69,44 @@ Half unit too large
 Unbinned device length
    nfet_01v8 at L = 30 um has no model bin (the longest is 20 um) and voided the run.
 
+Bias noise through the tail at fs, hot
+   At fs_hot the op-amp's noise at 10 kHz read 12.77 nV/rtHz against 12. The bias block held
+   5.25 nV/rtHz of it (2.53 at ss_hot), a share that the opnoise bench did not print. The kit's
+   fs lowers the PMOS threshold, so the pair kept only 0.19 to 0.24 V of drain-source voltage
+   and its output conductance doubled, and the nfet_01v8 second stage held db 44 mV below da.
+   The pair then turned the reference's noise on the tail into a differential signal. With db
+   within a few millivolts of da the bias share fell below 0.6 nV/rtHz. The pair now has
+   L = 2.5 um with its wells on vdd, the tail carries 18 reference units, and the opshares
+   bench prints every group of devices.
+
+Second stage matched to the mirror cannot reach 0.23 V
+   An nfet_01v8_lvt second stage (L = 4, W = 16) at the mirror's current density put db within
+   20 mV of da at every corner, but its saturation voltage was 0.31 V at fs_hot. On the step
+   bench the electrode sat 8.3 mV off vcm at fs_hot and 1.85 mV at ss_hot in the +20 uA phase,
+   where out is 0.23 V. The same type sized for the swing (L = 1, W = 20) held db 0.17 V below da
+   and gave -2.5 mV of systematic offset at fs_hot. The second stage stays nfet_01v8 near weak
+   inversion, and its width centres db on da over the corners.
+
+Pair too long for its noise
+   A pair of L = 4 um raised the first-stage gain by 11 dB but left weak inversion, and the
+   op-amp's noise at 10 kHz read 11.29 nV/rtHz at fs_hot (10.95 with L = 3). L = 2.5 um with the
+   wells on vdd keeps 10.2 nV/rtHz.
+
+Low first-stage gain at fs, hot
+   With the pair at L = 2 um and its wells on the tail, the electrode sat 2.04 mV off vcm in the
+   -20 uA phase at fs_hot, and the untrimmed offset was -1.27 mV. The pair's drain-source voltage
+   of 0.2 V set the first-stage gain there. Tying the wells to vdd lifts the tail by 0.11 V at
+   fs_hot and only 0.05 V at ss_cold, where the tail device still keeps 0.19 V.
+
+Longer output PMOS
+   An output PMOS of L = 2 (W = 150) mirrored from the L = 1 reference carried more current and
+   pulled db lower, and the -20 uA plateau error grew from 1.02 to 1.50 mV at fs_hot.
+
+Follower margin with the larger input pair
+   With 2.3 pF of Miller capacitance the follower's phase margin was 39.6 deg at ss_cold and
+   34.9 deg at ff_hot, against 45. The higher gm1 raised the crossover, and the longer pair puts
+   more gate capacitance on inn behind sw_fol. Three MIM units (3.4 pF) give 52 deg at ss_cold.
+
 Comparator and switches
 -----------------------
 

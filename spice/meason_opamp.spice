@@ -1,14 +1,15 @@
 .subckt meason_opamp vdd vss vbp inp inn out da db
 
 * INPUT PAIR AND TAIL
-* The pair's wells are tied to the common source to keep |Vgs| low at ss_cold.
-XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 nf=14 as=11.6 ad=10.15 ps=84.64 pd=74.06  $ 14 reference units, 56 uA
-XM1 da inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 as=147.9 ad=145 ps=1049.58 pd=1029  $ 1000 um2 for flicker, gm/Id near 17
-XM2 db inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 as=147.9 ad=145 ps=1049.58 pd=1029
+* The pair's wells sit on vdd. Their body effect lifts the tail most at fs, hot, where the
+* low PMOS threshold otherwise leaves the pair about 0.2 V of drain-source voltage.
+XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 nf=18 as=14.5 ad=13.05 ps=105.8 pd=95.22  $ 18 reference units, 68 uA
+XM1 da inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6  $ 25 um fingers, weak inversion, L for first-stage gain
+XM2 db inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6
 
 * MIRROR LOAD
 * Three L = 8 devices in series per side, because nfet_01v8_lvt is binned only up to L = 8.
-* The stack gives 1.2 times the pair's gate area at a low gm, so its noise stays small.
+* The long stack keeps the load's gm and flicker noise low.
 XM3_1 da da n3_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
 XM3_2 n3_1 da n3_2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
 XM3_3 n3_2 da vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
@@ -17,19 +18,14 @@ XM4_2 n4_1 da n4_2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 p
 XM4_3 n4_2 da vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
 
 * SECOND STAGE
-XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16  $ gate at the mirror level
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 ps=84.64 pd=84.64  $ 15 reference units, 60 uA
+* M6 must sink 80 uA at out = 0.23 V, so it runs near weak inversion. Its higher threshold
+* then puts its gate at the mirror's level, which an lvt device at this density cannot do.
+XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=2 as=3.77 ad=1.885 ps=27.16 pd=13.58  $ gate centred on da over the corners
+XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 ps=84.64 pd=84.64  $ 15 reference units, 57 uA
 
 * COMPENSATION
-* The mirror pole sits at a few MHz, so only half of gm1 reaches the output at crossover.
-* Cc is sized for that half, which is why it is far below 8 pF.
-XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=20  $ about 4.8 kOhm, zero near the second pole
-XCc zc out sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF, 2.5 pF at the high corner
-
-* WIRE LOADS
-Cwire_inp inp vss 20f  $ pair gate routing
-Cwire_inn inn vss 20f
-Cwire_da da vss 10f
-Cwire_db db vss 15f  $ with the second-stage gate
-Cwire_out out vss 25f
+XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=20  $ about 4.8 kOhm
+XCc1 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ three units, 3.4 pF, for the follower's margin at ss_cold
+XCc2 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCc3 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 .ends
