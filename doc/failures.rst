@@ -107,6 +107,13 @@ Follower margin with the larger input pair
    34.9 deg at ff_hot, against 45. The higher gm1 raised the crossover, and the longer pair puts
    more gate capacitance on inn behind sw_fol. Three MIM units (3.4 pF) give 52 deg at ss_cold.
 
+Supply rejection with the wells on vdd
+   With the pair's wells on vdd the supply rejection at 1 kHz fell to 56.1 dB at ss_cold and
+   59.1 dB at ss_hot (stretch 60), since vdd reaches both pair devices through the body and
+   the tail device keeps only 0.19 V at ss_cold. Wells on the tail gave 60.8 and 65.6 dB, but
+   10.71 nV/rtHz at fs_hot and a larger plateau error there. The wells stay on vdd for now, and
+   the stretch row is missed at ss_cold and ss_hot.
+
 Comparator and switches
 -----------------------
 
