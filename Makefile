@@ -60,6 +60,7 @@ bench: rtl
 
 blocks: rtl
 	@for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER) --samples $(SAMPLES) || exit 1; done
+	signoff sim $(CONFIG) opshares --schematic --corner $(CORNER)
 
 # The tests install the pinned packages that the scripts import.
 test:
