@@ -2,6 +2,7 @@ meason_core input voltage noise as a follower
 
 .options sparse
 .include spice/meason_core.spice
+.include spice/meason_bias.spice
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 hb=0
 
 * SUPPLIES

@@ -1,4 +1,4 @@
-.param unit_length = 16.6  $ 0.175 mV a code at ss_cold, 0.197 mV at ff_hot
+.param unit_length = 14.3  $ 0.174 mV a code at ss_cold, 0.197 mV at ff_hot
 
 .subckt meason_trimdac_unit vdd vbp d
 XM d vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l={unit_length} nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ every unit and the half unit share one width
