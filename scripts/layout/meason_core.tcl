@@ -1,14 +1,14 @@
 # SIZES
 # Widths and lengths in um, from spice/meason_opamp.spice and spice/meason_trimdac.spice.
 set size {
-    pair_finger_w  25     pair_l  1    pair_fingers 40   pair_rows 2
-    tail_finger_w  5      tail_l  1    tail_fingers 14
+    pair_finger_w  25     pair_l  2.5  pair_fingers 40   pair_rows 2
+    tail_finger_w  5      tail_l  1    tail_fingers 18
     load_finger_w  10     load_l  8    load_fingers 5    load_stack 3
     m7_finger_w    5      m7_l    1    m7_fingers   15
-    m6_finger_w    5      m6_l    1    m6_fingers   4
-    cc_side        16.5   cc_nx   2    cc_ny        2
+    m6_finger_w    6.5    m6_l    1    m6_fingers   2
+    cc_side        23.5   cc_nx   1    cc_ny        3
     rz_l           20
-    unit_l         16.6   switch_l 0.35
+    unit_l         14.3   switch_l 0.35
 }
 # Switch width for each bit (index 6 is the half unit)
 set switch_w {1 1 1 1 1 2 1}
@@ -208,13 +208,14 @@ for {set row 0} {$row < $pair_rows} {incr row} {
     set yb [expr {$pair_y0 + $row * $pair_pitch}]
     set pr [mosrow $pair_x0 $yb $pair_finger_w $pair_l pfetlvt pdiff pdc $pair_sdw $sdnets $gnets inn inp]
     lappend pair_rowlist $pr
-    bus $pr tail [expr {$yb + 0.2 * $pair_finger_w}] [expr {$pair_x0 - 1.6}] [expr {-$pair_x0 + 1.6}]
+    bus $pr tail [expr {$yb + 0.2 * $pair_finger_w}]
     bus $pr da [expr {$yb + 0.5 * $pair_finger_w}] [expr {$pair_x0 - 4.2}]
     bus $pr db [expr {$yb + 0.8 * $pair_finger_w}] {} [expr {-$pair_x0 + 4.2}]
 }
 set pair_top [expr {$pair_y0 + ($pair_rows - 1) * $pair_pitch + $pair_finger_w}]
 
-# Own n-well on tail, with taps around and between the rows
+# Pair well on vdd, with taps around and between the rows. It joins the vdd well above,
+# and the top strip carries m1 up to the vdd strips of the source row.
 set well_x [expr {-$pair_x0 + 2.2}]
 set tap_x [expr {-$pair_x0 + 1.6}]
 set pair_well_y0 [expr {$pair_y0 - 2.1}]
@@ -222,17 +223,14 @@ set pair_well_y1 [expr {$pair_top + 2.1}]
 r nwell [expr {-$well_x}] $pair_well_y0 $well_x $pair_well_y1
 for {set row 0} {$row <= $pair_rows} {incr row} {
     set y [expr {$row < $pair_rows ? $pair_y0 + $row * $pair_pitch - 1.505 : $pair_top + 1.505}]
-    tap nsd nsc [expr {-$tap_x + 0.205}] [expr {$y - 0.205}] [expr {$tap_x - 0.205}] [expr {$y + 0.205}] 0
+    set metal [expr {$row == $pair_rows}]
+    tap nsd nsc [expr {-$tap_x + 0.205}] [expr {$y - 0.205}] [expr {$tap_x - 0.205}] [expr {$y + 0.205}] $metal
     hwire li [expr {-$tap_x}] $tap_x $y 0.17
 }
+set pair_tap_y [expr {$pair_top + 1.505}]
 foreach side {-1 1} {
     set xt [expr {$side * $tap_x}]
     tap nsd nsc [expr {$xt - 0.205}] [expr {$pair_y0 - 1.71}] [expr {$xt + 0.205}] [expr {$pair_top + 1.71}] 0
-    foreach pr $pair_rowlist {
-        set y [expr {[dict get $pr yb] + 0.2 * $pair_finger_w}]
-        mcon $xt $y
-        via1 $xt $y
-    }
 }
 
 # Gate trunks on m3: inn on the left, inp on the right
@@ -312,6 +310,13 @@ set src_y0 [expr {$pair_well_y1 + 1.27 + 1.2}]
 set sr [mosrow $src_x0 $src_y0 $tail_finger_w $tail_l pfetlvt pdiff pdc $src_sdw $sdnets $gnets vbp none]
 set m7_x0 [expr {$src_x0 + $tail_width - $src_sdw}]
 
+# Pair taps to vdd
+foreach xc [dict get $sr sdx] net [dict get $sr sdnets] {
+    if {$net ne "vdd"} { continue }
+    vwire m1 $xc [expr {$pair_tap_y - 0.16}] [expr {$src_y0 + 0.1}] 0.36
+    mcon $xc [expr {$src_y0 - 0.7}]
+}
+
 # DAC FLOORPLAN
 set dac_pitch 1.6
 set dac_cols [string length $dac_row_a]
@@ -323,8 +328,8 @@ set dac_right [expr {[colx [expr {$dac_cols - 1}]] + 0.5}]
 # Trunk positions
 set vbp_x [expr {$dac_left - 2.5}]
 set vdd_x [expr {$dac_left - 3.5}]
-set out_x 41.0
-set vss_x 39.5
+set vss_x [expr {$inp_x + 2.2}]
+set out_x [expr {$vss_x + 1.5}]
 set utrunk_x 34.5
 
 # Tail and M7 straps
@@ -490,6 +495,7 @@ set vwell_y0 [expr {$src_y0 - 1.2}]
 set vwell_y1 [expr {$sw_y0 + 3.0}]
 set vwell_x1 [expr {max($dac_right + 1.0, [dict get $sr x1] + 1.0)}]
 r nwell [expr {$dac_left - 2.4}] $vwell_y0 $vwell_x1 $vwell_y1
+r nwell [expr {-$well_x}] $pair_well_y1 $well_x $vwell_y0
 set xt [expr {$dac_left - 1.8}]
 tap nsd nsc [expr {$xt - 0.205}] [expr {$vwell_y0 + 0.3}] [expr {$xt + 0.205}] [expr {$sw_y0 - 0.5}] 0
 foreach y [list [expr {$src_y0 - 0.7}] [expr {$yB0 - 1.095}] [expr {$yB1 + 3.9}] [expr {$yA1 + 1.095}] [expr {$sw_y0 - 0.895}]] {
@@ -502,8 +508,10 @@ foreach y [list [expr {$src_y0 + 1.0}] [expr {$yB0 - 1.2}] [zoney vdd] [expr {$y
 }
 
 # SECOND STAGE
-set m6_x0 42.5
-set m6_y0 50.0
+set m6_x0 [expr {$out_x + 2.5}]
+set m6_y0 52.0
+set m6_vss_y [expr {$m6_y0 + 0.2 * $m6_finger_w}]
+set m6_out_y [expr {$m6_y0 + 0.75 * $m6_finger_w}]
 set sdnets {vss}
 set gnets {}
 for {set k 0} {$k < $m6_fingers} {incr k} {
@@ -514,11 +522,12 @@ set m6 [mosrow $m6_x0 $m6_y0 $m6_finger_w $m6_l nfet ndiff ndc 0.34 $sdnets $gne
 set m6_x1 [dict get $m6 x1]
 set xt [expr {$m6_x1 + 0.8}]
 tap psd psc [expr {$xt - 0.205}] $m6_y0 [expr {$xt + 0.205}] [expr {$m6_y0 + $m6_finger_w}] 0
-mcon $xt [expr {$m6_y0 + 1.25}]
-bus $m6 vss [expr {$m6_y0 + 1.25}] [expr {$vss_x - 0.25}] [expr {$xt + 0.18}]
-bus $m6 out [expr {$m6_y0 + 3.75}] [expr {$out_x - 0.25}]
-via2 $vss_x [expr {$m6_y0 + 1.25}]
-via2 $out_x [expr {$m6_y0 + 3.75}]
+mcon $xt $m6_vss_y
+via1 $xt $m6_vss_y
+bus $m6 vss $m6_vss_y [expr {$vss_x - 0.25}] [expr {$xt + 0.18}]
+bus $m6 out $m6_out_y [expr {$out_x - 0.25}]
+via2 $vss_x $m6_vss_y
+via2 $out_x $m6_out_y
 hwire m1 [expr {$db_x - 0.2}] [dict get $m6 x1] [dict get $m6 ytop] 0.5
 stack12 $db_x [dict get $m6 ytop]
 
@@ -526,8 +535,8 @@ stack12 $db_x [dict get $m6 ytop]
 # The terminals are interchangeable: the top one goes to Cc, the bottom one to db.
 set rz_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $rz_l]
 load meason_core
-set rz_x 53.0
-set rz_y 38.0
+set rz_x [expr {$m6_x0 + 8.0}]
+set rz_y 75.0
 box values [grid $rz_x]um [grid $rz_y]um [grid $rz_x]um [grid $rz_y]um
 getcell $rz_cell child 0 0
 set rz_top [expr {$rz_y + $rz_l / 2.0 + 1.0}]
@@ -539,8 +548,8 @@ stack12 $db_x $rz_bot
 # Unit plates are joined on m4: top plates above the array, bottom plates below it.
 set cc_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side nx $cc_nx ny $cc_ny]
 load meason_core
-set cc_x 80.0
-set cc_y 40.0
+set cc_x [expr {$rz_x + 20.0}]
+set cc_y 55.0
 box values [grid $cc_x]um [grid $cc_y]um [grid $cc_x]um [grid $cc_y]um
 getcell $cc_cell child 0 0
 set cc_cellname $cc_cell
@@ -587,7 +596,7 @@ set row0 [lindex $pair_rowlist 0]
 set rowN [lindex $pair_rowlist end]
 vwire m3 $da_x [loady da] [swy da] 0.3
 vwire m3 $db_x [loady db] [swy db] 0.3
-vwire m3 $vss_x [expr {$ring_y0 - 0.205}] [expr {$m6_y0 + 1.25}] 0.3
+vwire m3 $vss_x [expr {$ring_y0 - 0.205}] $m6_vss_y 0.3
 vwire m3 $out_x $cc_bot_y [expr {$src_y0 + 4.0}] 0.3
 vwire m3 $inn_x [dict get $row0 ytop] [dict get $rowN ytop] 0.3
 vwire m3 $inp_x [dict get $row0 ybot] [dict get $rowN ybot] 0.3
