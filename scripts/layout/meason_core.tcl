@@ -488,7 +488,7 @@ foreach net $sw_nets {
     }
 }
 
-# Shared vdd well for M5, M7, the DAC and its switches
+# Shared vdd well for the pair, M5, M7, the DAC and its switches
 # Tap strips run under the source row, at both band ends, through the bus zone and under
 # the switches, so that no pdiff is more than 15 um from a tap.
 set vwell_y0 [expr {$src_y0 - 1.2}]
