@@ -24,7 +24,7 @@ XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=2 as=3.77 ad=1.885 ps=27.
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 ps=84.64 pd=84.64  $ 15 reference units, 57 uA
 
 * COMPENSATION
-XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=20  $ about 4.8 kOhm
+XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=30  $ about 7 kOhm, zero below the follower crossover for its margin at ss_cold
 XCc1 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ three units, 3.4 pF, for the follower's margin at ss_cold
 XCc2 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 XCc3 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
