@@ -70,27 +70,28 @@ test:
 signoff: rtl
 	signoff run $(CONFIG)
 
+# signoff sim with its output kept in FOLDER.log. A missed row is a result to record (the chain
+# also judges the rows held at tt alone when it runs at another corner), so only another failure
+# stops the target.
+recorded = signoff sim $(1) -j $(JOBS) --out $(2) > $(2).log 2>&1; status=$$?; cat $(2).log; \
+  if [ $$status -ne 0 ] && ! grep -q '^row .*, missed' $(2).log; then exit 1; fi;
+
 # Each block's shortest bench once at every crossing, into doc/crossings_table.rst
 crossings: rtl
 	@mkdir -p $(BUILD)/crossings
-	@# A missed row is a result to record; any other failure stops the target.
 	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-	    --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1; status=$$?; \
-	  cat $(BUILD)/crossings/$$bench.log; \
-	  if [ $$status -ne 0 ] && ! grep -q '^row .*, missed' $(BUILD)/crossings/$$bench.log; then exit 1; fi; \
+	  $(call recorded,bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0,$(BUILD)/crossings/$$bench) \
 	done
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings > $(BUILD)/crossings/table.rst
 	cp $(BUILD)/crossings/table.rst doc/crossings_table.rst
 
 # Offset seeds at every corner, then chain seeds on another draw at the corner of the largest LSB
 montecarlo: rtl
-	signoff sim $(CONFIG) offset --corner $(CORNERS) --samples $(OFFSET_SEEDS) -j $(JOBS) \
-	  --out $(BUILD)/montecarlo/offset
-	corner=$$($(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \
-	  --largest-lsb) && \
-	signoff sim $(CONFIG) chain --corner $$corner --samples $(CHAIN_SEEDS) --seed $(CHAIN_DRAW) -j $(JOBS) \
-	  --out $(BUILD)/montecarlo/chain
+	@mkdir -p $(BUILD)/montecarlo
+	@$(call recorded,$(CONFIG) offset --corner $(CORNERS) --samples $(OFFSET_SEEDS),$(BUILD)/montecarlo/offset)
+	@corner=$$($(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \
+	  --largest-lsb) || exit 1; \
+	$(call recorded,$(CONFIG) chain --corner $$corner --samples $(CHAIN_SEEDS) --seed $(CHAIN_DRAW),$(BUILD)/montecarlo/chain)
 	$(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \
 	  --chain $(BUILD)/montecarlo/chain --seed $(CHAIN_DRAW) > $(BUILD)/montecarlo/table.rst
 	cp $(BUILD)/montecarlo/table.rst doc/montecarlo_table.rst

@@ -1,8 +1,9 @@
 Design failures
-========
+===============
 
-Each entry is a failure met while building the first-cut channel, with its cause and the fix.
-Figures come from schematic runs of the bench named (``signoff sim signoff/meason.toml BENCH``).
+Each entry is a failure met while building the channel, with its cause and the fix. Figures
+come from schematic runs of the bench named (``signoff sim signoff/meason.toml BENCH``), unless
+the entry says that the drawn core was extracted.
 
 Bias reference
 --------------
@@ -132,6 +133,59 @@ Supply rejection with the wells on vdd
    the tail device keeps only 0.19 V at ss_cold. Wells on the tail gave 60.8 and 65.6 dB, but
    10.71 nV/rtHz at fs_hot and a larger plateau error there. The wells stay on vdd for now, and
    the stretch row is missed at ss_cold and ss_hot.
+
+Follower margin on the extracted core
+   With the core drawn and extracted (capacitance only), the follower's phase margin in the loop
+   bench fell from 52.2 deg on the schematic to 44.7 deg at ss_cold and 39.7 deg at ff_hot. The
+   wiring adds about 270 fF to inn and 400 fF to da, which lowers the mirror pole. A longer
+   nulling resistor (res_high_po, L = 30 um, about 7 kOhm instead of 4.8 kOhm) moves the zero
+   below the follower's crossover and gives 54.8 deg at ss_cold, 50.5 deg at ss_hot and
+   42.2 deg at ff_hot on the extracted core.
+
+Drawn core
+----------
+
+Resistor lost its implant
+   Writing the GDS after Magic's full DRC check dropped the resistor's implant, because the check
+   leaves Magic in its DRC output style. Rz then extracted as a generic poly resistor and LVS
+   failed. The script now writes the GDS before the check.
+
+Gate straps short of their trunks
+   Each row's metal run stopped at the diffusion edge, while the gate strap begins at the first
+   gate past the dummy, so the pair, tail and output-source gates were left off inn, inp and
+   vbp. The row procedure now returns the strap extents, and the runs reach them.
+
+Half unit shorted to bit 2
+   The half unit's riser overlapped the bit-2 switch's riser at the same x. The half-unit bus is
+   now the lowest, so the risers no longer cross.
+
+Port label off its net
+   The inn label sat below the inn trunk and attached to another shape, and LVS reported that
+   port inn lacked a gate. Labels now sit at the middle of their trunks.
+
+Latch-up spacing
+   Magic's full rules include LU.3 (p-diffusion within 15 um of an n-tap), which gave 235
+   errors. Tap strips now run around and between the pair rows, under the tail and output
+   sources, at the ends of the DAC's gate bands, through its bus zone and under the switches.
+
+Crossing tap strips
+   Contact strips that crossed gave local-interconnect and contact width and spacing errors.
+   The strips now butt and are joined by full-length local interconnect and metal 1.
+
+Smaller drawing slips
+   The vdd n-well stopped short of the output source's last finger (diff/tap.8), the top tap row
+   fell outside the pair's well (diff/tap.10), and the switch buses did not span the whole switch
+   row (metal 2 spacing). Each is now sized from the drawn extents.
+
+Stale layout fault
+   After an edit of the script, the planted Miller-plate patch still applied, but only with fuzz
+   at an offset, so it was no longer exact. It is regenerated from the script whenever the script
+   moves, and checked with ``patch -p1 --dry-run``.
+
+Pair grown into the second stage
+   The longer input pair (L = 2.5 um) is about 120 um wide and would have overlapped the second
+   stage, Rz, Cc and the out and vss trunks at their fixed places. Those places are now set from
+   the pair's trunks.
 
 Comparator and switches
 -----------------------
