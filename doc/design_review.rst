@@ -1,11 +1,18 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any circuit was drawn, and each finding below was
-fixed in the plan. The table keeps the failing case, its severity, the fix, and the run that
-covers it with its result. Every result is from the schematic (no layout exists yet), from the
-sign-off run ``signoff run signoff/meason.toml`` (plain runs at the four corners, and the chain
-and offset benches with 10 fixed mismatch seeds at each corner), unless another command is named.
+The plan of the channel was reviewed before any circuit was drawn (findings A to J), and again
+after the first cut and before the core was drawn (findings K to U). Each finding was fixed in
+the plan, or its fix is marked partial with the reason. The table keeps the failing case, its
+severity, the fix, and the run that covers it with its result.
+
+- Results of A to J come from the first cut's sign-off run on the schematic (four corners).
+- Results of K to U come from ``signoff run signoff/meason.toml`` and ``signoff run
+  signoff/core.toml`` on the sources of this revision, at the five corners, unless another
+  command is named. The op-amp and trim DAC (meason_core) are then drawn and extracted with
+  capacitance only, and the other blocks are simulated from their schematics with estimated wire
+  loads. signoff labels such a row "met on the schematic", because the bench holds schematic
+  cells besides the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +116,100 @@ and offset benches with 10 fixed mismatch seeds at each corner), unless another 
      - bias bench with a real meason_core on vbp: the reference is within 2% at 13.2 us at
        ss_cold and ss_hot (11.1 us at ff_hot), against 25 us. The chain reaches ready at
        79.55 us at every corner. The tail current at the first trial has not been printed.
+   * - K
+     - The op-amp's noise at 10 kHz read 12.77 nV/rtHz at fs_hot (kit's fs, 1.62 V, 70 C, high
+       passives) against 12, with about 5.4 nV/rtHz in no printed share.
+     - high
+     - The missing share was the bias reference's noise on the tail. At fs the pair kept only
+       0.19 to 0.24 V of drain-source voltage and db sat 44 mV below da, so tail noise reached
+       the output as a differential signal. The pair is now 2.5 um long with its wells on vdd,
+       the tail carries 18 reference units (68 uA) with the DAC unit current scaled to match,
+       and the second stage's width centres db on da. The opshares bench prints every group.
+     - opamp_noise on the extracted core at the five corners, in both configurations: 10.35
+       nV/rtHz at ss_hot (worst), 10.19 at fs_hot, 10.07 at ss_cold, 9.21 at tt, 8.78 at
+       ff_hot. Shares at 10 kHz at fs_hot (``signoff sim signoff/meason.toml opshares
+       --schematic --corner fs_hot``): pair 8.01, load 6.07, DAC units 1.32, bias 1.24, second
+       stage 0.95, tail 0.21, total 10.26. Worst crossing 10.55 at sf, 1.62 V, 70 C, high
+       passives (``make crossings``). Supply current 135.4 uA at tt.
+   * - L
+     - In the -20 uA phase at 1.62 V with high resistors, out sat at 1.385 V and the electrode
+       stayed 2.0 mV (ss_hot) and 3.4 mV (fs_hot) off vcm, and the middle edge settled in
+       2.47 us at fs_hot.
+     - high
+     - More first-stage gain (the longer pair with its wells on vdd, db centred on da), which
+       takes the loop gain to 71.5 to 74.3 dB. The class-A output stage is kept. The step bench
+       prints the electrode against vcm on each plateau and the shift of each driven plateau
+       from the zero-current one (elec_shift_mv), since calibration trims the offset at zero
+       current.
+     - step bench at the five corners: the shift is at most 0.60 mV (fs_hot), 0.54 mV at
+       ss_hot, and the middle edge at fs_hot settles in 0.46 us. The raw -20 uA plateau reads
+       -0.93 mV at fs_hot, of which -0.34 mV is the untrimmed offset of the mid-scale code.
+       At the crossings the shift stays under 1 mV (``make crossings``).
+   * - M
+     - The systematic offset moved from +0.5 mV to -2.5 mV over corners and drifted about
+       40 uV/K after calibration, set by the nfet_01v8 second stage against the lvt mirror.
+     - medium
+     - Partial. A second stage of nfet_01v8_lvt at the mirror's current density cannot sink
+       80 uA at out = 0.23 V (the electrode sat 8.3 mV off vcm at fs_hot), so the second stage
+       stays nfet_01v8 near weak inversion, sized so that db sits on da. The higher first-stage
+       gain divides what is left. The unmatched type stays listed in signoff/pending.
+     - ``make montecarlo``, 100 seeds at each corner on the extracted core: mean untrimmed
+       offset -0.63 to +0.32 mV, sigma 0.30 to 0.31 mV, worst -1.46 mV (ff_hot), and at least
+       4.50 mV of trim range left on each side in every seed. Drift at a fixed code is -7.1
+       uV/K at tt, -7.2 at ss_hot and -7.8 at ff_hot (``signoff sim signoff/meason.toml offset
+       --corner tt,ss_hot,ff_hot --samples 0 --at temp=0,27,70``).
+   * - N
+     - ``make test`` needed pytest and numpy, which only .ci/run installed.
+     - medium
+     - ``make test`` installs the pinned packages of requirements.txt first.
+     - On this machine pytest was not installed before the first ``make test``, which installed
+       it and passed. CI runs the same command in a clean clone with an empty HOME.
+   * - O
+     - Series strings of shared-node multi-finger devices cannot be drawn so that LVS matches.
+     - medium
+     - One unit subcircuit (a single pfet_01v8_lvt, W = 1 um, L = 14.3 um) for each drawn unit,
+       the half unit as two units in series, and the five drawn dummies as instances.
+     - LVS of meason_core in ``signoff run signoff/core.toml``: match.
+   * - P
+     - CI took 126 CPU-minutes, and an extracted core could push it past its limits.
+     - medium
+     - Capacitance-only extraction, a smaller drawn core (Q), and the CPU time reported.
+     - The chain deck takes 44 s of CPU a run on the extracted core. ``signoff run
+       signoff/meason.toml`` took 38.8 CPU-minutes (5.3 minutes on 8 cores). CI's total is in
+       the README.
+   * - Q
+     - Drawn as first planned, the core would extract as about 1,500 MOS and the chain would take
+       about 12 CPU-minutes a run.
+     - high
+     - DAC units as single long devices (84 DAC devices), pair fingers of 25 um, the chain
+       timed before drawing.
+     - The extracted core holds 235 MOS, three MIM units and one resistor. The chain takes 25 s
+       of CPU on the restructured schematic and 44 s on the extracted core, against 120 s.
+   * - R
+     - The kit's fs moves thresholds only, so gm1 alone could not buy the noise back.
+     - high
+     - Finding K's fix, and sf at 1.62 V, 70 C with high passives among the crossings.
+     - ``make crossings``: every row that the crossing benches measure (noise, op-amp noise,
+       phase margin, settling, bias start-up) is met at all seven crossings on the extracted
+       core. opamp_noise reads 10.55 nV/rtHz at sf, 70 C and 10.46 at sf, 0 C. The chain was
+       not run at the crossings.
+   * - S
+     - The planted Miller slip edited a schematic that nothing simulates once the core is drawn.
+     - medium
+     - The circuit fault moves to the channel, which stays schematic: sw_sense taps fb instead
+       of the electrode. The Miller slip becomes the layout fault (the plate strapped to vss).
+     - faults checks: meason 1 of 1 (settling missed at ss_cold), core 1 of 1 (LVS finds the
+       plate on vss).
+   * - T
+     - Device probes inside the drawn core void every run on its extraction.
+     - medium
+     - bench/opnoise.sp reads node voltages only. gm1 and the noise shares come from
+       bench/opshares.sp, run with ``--schematic``.
+     - opamp_noise on the extracted core: met at the five corners in both configurations.
+   * - U
+     - Undropped dummies and a 33 um MIM request (cut to 30 um by the generator) break LVS.
+     - medium
+     - Pair dummies are tied gate, drain and source to the tail and mirror dummies to da or db,
+       so LVS drops them, and the DAC's dummies are in the schematic. Cc is three MIM units of
+       23.5 um, the same in the schematic.
+     - LVS of meason_core: match, with zero DRC errors in KLayout's deck and Magic's rules.
