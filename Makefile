@@ -46,19 +46,19 @@ layout-png: $(GDS)
 	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(GDS) doc/meason_core_layout.png
 
 # Main job: power-up, calibration and pulses at one corner
-chain: rtl
+chain: all
 	signoff sim $(CONFIG) chain --corner $(CORNER) --samples $(SAMPLES)
 
 # doc/chain_tt.png from the chain at tt
-plot: rtl
+plot: all
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 	$(PYTHON) scripts/plot_chain.py $(BUILD)/signoff/meason.sim.chain/spec/chain/tt/chain_wave.txt doc/chain_tt.png
 
 # One bench at one corner: make bench BENCH=step CORNER=ss_hot
-bench: rtl
+bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-blocks: rtl
+blocks: all
 	@for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER) --samples $(SAMPLES) || exit 1; done
 	signoff sim $(CONFIG) opshares --schematic --corner $(CORNER)
 
@@ -67,7 +67,7 @@ test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: all
 	signoff run $(CONFIG)
 
 # signoff sim with its output kept in FOLDER.log. A missed row is a result to record (the chain
@@ -77,7 +77,7 @@ recorded = signoff sim $(1) -j $(JOBS) --out $(2) > $(2).log 2>&1; status=$$?; c
   if [ $$status -ne 0 ] && ! grep -q '^row .*, missed' $(2).log; then exit 1; fi;
 
 # Each block's shortest bench once at every crossing, into doc/crossings_table.rst
-crossings: rtl
+crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  $(call recorded,bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0,$(BUILD)/crossings/$$bench) \
@@ -86,7 +86,7 @@ crossings: rtl
 	cp $(BUILD)/crossings/table.rst doc/crossings_table.rst
 
 # Offset seeds at every corner, then chain seeds on another draw at the corner of the largest LSB
-montecarlo: rtl
+montecarlo: all
 	@mkdir -p $(BUILD)/montecarlo
 	@$(call recorded,$(CONFIG) offset --corner $(CORNERS) --samples $(OFFSET_SEEDS),$(BUILD)/montecarlo/offset)
 	@corner=$$($(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \

@@ -46,25 +46,30 @@ the op-amp waits as a follower.
 ## Results
 
 The table is spec/table.md as `signoff run signoff/meason.toml` wrote it for the sources of this
-commit (verdict SIGNOFF OPEN). Every figure comes from the schematic: no layout is drawn yet. The
-chain and offset rows hold 10 fixed mismatch seeds at each of the four corners (tt 1.8 V 27 C,
-ss_cold 1.62 V 0 C, ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C), and the other rows one plain run at
-each. Rows not measured are open and listed in signoff/pending with their reasons.
+revision (verdict SIGNOFF OPEN: every failure is a row or part listed in signoff/pending). The op-amp
+and trim DAC (meason_core) are drawn and extracted with capacitance only, and every bench simulates
+that extraction. The bias, comparator, switches, feedback network and kit cells are simulated
+from their schematics with estimated wire loads. signoff labels each row "on the schematic"
+because of those cells, and the status column below says which netlist the core had. The chain
+and offset rows hold 10 fixed mismatch seeds at each of their four corners (tt 1.8 V 27 C, ss_cold
+1.62 V 0 C, ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C), and the other rows one plain run at each of
+the five corners (the four and fs_hot, the kit's fs at 1.62 V 70 C). Rows not measured are open and
+listed in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.1015 | mV | tt sample 8 | 0.001 | 0.1015 | met on the schematic |
-| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | 0.38306 | mV | tt sample 1 | -2.6971 | 1.3339 | measured on the schematic (stretch) |
-| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.7283 | nA rms | ss_hot | 0.68807 | 0.7283 | met on the schematic |
-| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 11.941 | nV/rtHz | ss_hot | 10.465 | 11.941 | met on the schematic |
-| Loop phase margin with the Randles electrode | at least 55 | 95.299 | deg | ff_hot | 95.299 | 100.88 | met on the schematic |
-| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 0.502 | us | ss_hot | 0.262 | 0.502 | met on the schematic |
-| Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.553 | us | ss_cold | 79.549 | 79.553 | met on the schematic |
-| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.227 | us | ss_hot | 11.079 | 13.227 | met on the schematic |
-| Supply current after calibration, zero input current | at most 160 | 122.71 | uA | tt | 122.71 | 122.71 | met on the schematic |
-| Supply rejection at 1 kHz, referred to the input | at least 60 | 59.072 | dB | ss_cold | 59.072 | 66.122 | missed on the schematic (stretch) |
-| Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.903 | kOhm | tt | 24.903 | 24.903 | met on the schematic |
-| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.881 | kOhm | ff_hot | 21.881 | 28.883 | met on the schematic |
+| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.1764 | mV | tt sample 5 | 0.0064 | 0.1764 | met, extracted core |
+| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | 0.1854 | mV | tt sample 1 | -0.94246 | 0.88691 | reported, extracted core |
+| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.69255 | nA rms | ss_hot | 0.64583 | 0.69255 | met, extracted core |
+| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 10.348 | nV/rtHz | ss_hot | 8.7845 | 10.348 | met, extracted core |
+| Loop phase margin with the Randles electrode | at least 55 | 77.934 | deg | ff_hot | 77.934 | 91.757 | met, extracted core |
+| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.072 | us | ss_cold | 0.332 | 3.072 | met, extracted core |
+| Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.563 | us | fs_hot | 79.549 | 79.563 | met, extracted core |
+| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.357 | us | fs_hot | 11.051 | 13.357 | met, extracted core |
+| Supply current after calibration, zero input current | at most 160 | 135.42 | uA | tt | 135.42 | 135.42 | met, extracted core |
+| Supply rejection at 1 kHz, referred to the input | at least 60 | 56.154 | dB | ss_cold | 56.154 | 64.942 | missed, extracted core (stretch) |
+| Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.938 | kOhm | tt | 24.938 | 24.938 | met, extracted core |
+| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.906 | kOhm | ff_hot | 21.906 | 29.087 | met, extracted core |
 | Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 |  | dB |  |  |  | not measured |
 | Self-checking RTL bench of the offset search | at most 0 |  |  |  |  |  | not measured |
 | Outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -72,13 +77,41 @@ each. Rows not measured are open and listed in signoff/pending with their reason
 | Worst setup or hold slack of the hardened search logic, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing, DRC and antenna violations of the hardened search logic | at most 0 |  |  |  |  |  | not measured |
 
+`signoff run signoff/core.toml` judges the drawn core alone (verdict SIGNOFF PASS): zero DRC errors
+in KLayout's deck and Magic's rules, an LVS match, the planted layout fault caught, and this row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Op-amp input voltage noise at 10 kHz, drawn and extracted core (.noise) | at most 12 | 10.348 | nV/rtHz | ss_hot | 8.7845 | 10.348 | met, extracted core alone |
+
+Figures outside the rows, the crossings and the mismatch runs are in doc/corners.rst, and the
+review findings with the run that covers each in doc/design_review.rst.
+
 ![Chain at tt](doc/chain_tt.png)
 
-The chain bench at tt, plain run on the schematic (`make plot`, which runs the bench and
-scripts/plot_chain.py): the supply ramps over 10 us and the bias starts with it, the search
-tries bits 5 to 0 from 32 us (each evaluate drives out away from vcm by the integrated
-residual), ready rises at 79.5 us with code 34, and the ±20 µA pulses from 105 us move out by
-∓0.50 V while the electrode stays within 1 mV of vcm.
+The chain bench at tt, plain run with the extracted core (`make plot`, which runs the bench and
+scripts/plot_chain.py): the supply ramps over 10 us and the bias starts with it, the search tries
+bits 5 to 0 from 32 us (each evaluate drives out away from vcm by the integrated residual), ready
+rises at 79.5 us with code 32, and the ±20 µA pulses from 105 us move out by ∓0.50 V. The
+electrode sits within 0.5 mV of vcm on each plateau, with spikes of up to 64 mV at the 100 ns
+current edges.
+
+## Layout
+
+![meason_core layout](doc/meason_core_layout.png)
+
+meason_core (op-amp and trim DAC), 273 × 142 µm, drawn by scripts/layout/meason_core.tcl in
+Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 235 MOS,
+three MIM units and one resistor.
+
+- The input pair (40 fingers of 25 µm a side) stands in two rows, each ABBA five times and
+  mirrored in the other, with a dummy at each end tied to the tail.
+- The mirror load (three L = 8 µm devices a side, in series) is one interdigitated row on the
+  pair's axis, with dummies tied to da and db.
+- The trim DAC is two rows of 35 columns under shared gate bands on vbp, with bits 5 to 1
+  centred between the rows and five dummy units. The map is in spice/meason_trimdac.spice.
+- The tail and output sources share a row on vbp. The second stage, Rz and the three Miller
+  MIM units sit beside the pair, and a substrate guard ring surrounds the core.
 
 ## Pins
 
@@ -111,29 +144,34 @@ point by half an LSB during evaluate only, so the code left in run mode is the n
 The project needs these tools on the PATH:
 
 - `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure
-  against the specification's limits in signoff/meason.limits.toml. The last line of
-  `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every
-  failure is listed in signoff/pending.
+  against the specification's limits in signoff/meason.limits.toml and signoff/core.limits.toml.
+  The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+  OPEN means every failure is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim and its Icarus interface (ivlng), Icarus Verilog 13.
+- Magic 8.3 (the layout script, and signoff's extraction and DRC), netgen (signoff's LVS) and
+  KLayout (signoff's DRC, and the layout picture through $PYTHON_EXE's klayout module).
 - The SKY130 PDK under $PDK_ROOT (sky130A, sky130_fd_pr and sky130_fd_sc_hd).
-- Python 3 with numpy, scipy and pytest, and matplotlib for the plot.
+- Python 3. `make test` installs the pinned numpy, matplotlib and pytest of requirements.txt.
 
 ## Running
 
-The main job builds the search logic and runs the whole channel at the typical corner (supply
-ramp, bias start-up, calibration in d_cosim, then the ±20 µA pulses), printing its figures
-(`SAMPLES=10` adds the ten mismatch seeds):
+The main job builds the search logic and the drawn core, then runs the whole channel at the
+typical corner (supply ramp, bias start-up, calibration in d_cosim, then the ±20 µA pulses),
+printing its figures (`SAMPLES=10` adds the ten mismatch seeds):
 
     make chain
 
-The tests (measurement scripts and the search logic's restart case):
+The tests (measurement scripts, the shares script and the search logic's restart case):
 
     make test
 
-The chain deck takes 38 to 43 s of CPU at each corner (plain runs timed with /usr/bin/time around
-`signoff sim ... --samples 0`). `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner, `make blocks` runs the block
-benches at tt, and `make signoff` runs the whole sign-off. `.ci/run` does all of it from a clean
-clone.
+The chain deck takes 44 s of CPU a run at tt with the extracted core (ngspice alone on an idle
+core, timed with /usr/bin/time), and 25 s with the core's schematic. `make bench BENCH=step
+CORNER=ss_hot` runs one bench at one corner, `make blocks` runs the block benches at tt, and
+`make signoff` runs the channel's sign-off. `make crossings` and `make montecarlo` run the
+crossings and mismatch records of doc/corners.rst (about 4 minutes each on 8 cores).
+`.ci/run` builds everything, runs the tests and both sign-offs from a clean clone, and prints
+its own CPU time at the end.
 
 ## Files
 
@@ -141,8 +179,8 @@ clone.
 |---|---|
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | meason_sar (search logic) and its d_cosim wrapper |
-| bench/ | ngspice decks, one a bench |
-| scripts/ | measurement scripts run after a bench |
+| bench/ | ngspice decks, one a bench, and the crossings configuration |
+| scripts/ | measurement scripts run after a bench, the table scripts and the layout script |
 | tests/ | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review findings and design failures |
+| signoff/ | sign-off configurations, the locked limits and the open items |
+| doc/ | design review findings, design failures, corners and mismatch, plots |
