@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from wrdata import WrdataError, read_columns
+
 NOISE_FILE = "opshares_noise.txt"
 FREQUENCIES = {"10k": 1e4, "100": 100.0}
 SUM_TOLERANCE = 0.01   # of the total noise power
@@ -26,35 +28,11 @@ GROUPS = [
 ]
 
 
-class NoiseError(Exception):
-    pass
+NoiseError = WrdataError
 
 
 def read_noise(path):
-    """Columns by name from an ngspice wrdata file of the noise1 plot."""
-    if not os.path.isfile(path):
-        raise NoiseError(f"no noise file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise NoiseError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise NoiseError(f"{path}:{number}: not a number: {line.strip()[:60]}")
-    if not rows:
-        raise NoiseError(f"{path}: no samples")
-    data = np.array(rows)
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
-        if name not in columns:
-            raise NoiseError(f"{path}: no column {name}")
-    return columns
+    return read_columns(path, ("frequency", "inoise_spectrum", "onoise_spectrum"), "noise")
 
 
 def group_of(name):

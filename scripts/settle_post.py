@@ -4,41 +4,19 @@ import sys
 
 import numpy as np
 
+from wrdata import WrdataError, read_columns
+
 WAVE_FILE = "step_wave.txt"
 BAND = 0.01            # of the output step for one current level
 TAIL = 0.1             # share of each phase averaged for its final value
 MIN_PLATEAU = 1e-6     # s
 START = 0.05           # of the level, where an edge begins
 
-
-class WaveError(Exception):
-    pass
+WaveError = WrdataError
 
 
 def read_wave(path):
-    """Columns by name from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise WaveError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise WaveError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise WaveError(f"{path}:{number}: not a number: {line.strip()}")
-    if len(rows) < 10:
-        raise WaveError(f"{path}: only {len(rows)} samples")
-    data = np.array(rows)
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    for name in ("time", "v(out)", "v(elec)", "v(vcm)"):
-        if name not in columns:
-            raise WaveError(f"{path}: no column {name}")
+    columns = read_columns(path, ("time", "v(out)", "v(elec)", "v(vcm)"), "waveform", min_rows=10)
     current = [name for name in columns if name.endswith("[current]")]
     if len(current) != 1:
         raise WaveError(f"{path}: expected one input current column, found {current}")
