@@ -142,6 +142,15 @@ Follower margin on the extracted core
    below the follower's crossover and gives 54.8 deg at ss_cold, 50.5 deg at ss_hot and
    42.2 deg at ff_hot on the extracted core.
 
+Follower margin with low passives
+   At the crossings with low resistors and capacitors the Miller units are smallest, and the
+   follower's phase margin on the extracted core reads 39.1 to 42.1 deg (``make crossings``).
+   A still longer nulling resistor (res_high_po, W = 0.69 um, L = 20 um, about 9 kOhm) moved the
+   zero too far and gave 33.4 deg at ss, 70 C with low passives, and L = 35 or 40 um at
+   W = 1.41 um no longer fits beside the second stage. A fourth Miller unit would take the
+   gain-bandwidth at ss_hot under 10 MHz. The resistor stays at about 7 kOhm and the figure is
+   listed in signoff/pending.
+
 Drawn core
 ----------
 
