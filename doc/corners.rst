@@ -128,9 +128,10 @@ chain was not run at the crossings.
 - The trim step is 0.201 and 0.202 mV at ff, 1.62 V, 70 C and ss, 70 C with low passives,
   against the 0.2 mV design target. The residual budget grows by 1 uV.
 - The follower's phase margin is 39.1 to 42.1 deg at the three crossings with low passives,
-  where the Miller capacitor is smallest. A longer nulling resistor (about 9 kOhm) was tried and
-  made it worse (33.4 deg at ss, 70 C), and a fourth Miller unit would take the gain-bandwidth
-  at ss_hot under the plan's 10 MHz. This is listed in signoff/pending.
+  where the Miller capacitor is smallest. A longer nulling resistor (about 9 kOhm) made it worse
+  (33.4 deg at ss, 70 C). A fourth Miller unit lifted it to 48.3 to 52.1 deg but slowed the
+  slowest settling edge at ss_cold from 3.07 to 5.09 us, so it was not kept. This is listed in
+  signoff/pending.
 - Supply rejection (stretch) misses 60 dB at four crossings, down to 52.9 dB at sf, 0 C.
 
 .. include:: crossings_table.rst

@@ -147,9 +147,11 @@ Follower margin with low passives
    follower's phase margin on the extracted core reads 39.1 to 42.1 deg (``make crossings``).
    A still longer nulling resistor (res_high_po, W = 0.69 um, L = 20 um, about 9 kOhm) moved the
    zero too far and gave 33.4 deg at ss, 70 C with low passives, and L = 35 or 40 um at
-   W = 1.41 um no longer fits beside the second stage. A fourth Miller unit would take the
-   gain-bandwidth at ss_hot under 10 MHz. The resistor stays at about 7 kOhm and the figure is
-   listed in signoff/pending.
+   W = 1.41 um no longer fits beside the second stage. A fourth Miller unit (drawn, DRC and LVS
+   clean) gave 48.3 to 52.1 deg at those crossings and 49.5 deg at ff_hot, but the slowest
+   settling edge grew from 3.07 to 5.09 us at ss_cold and from 1.63 to 3.85 us at ss_hot. We keep
+   three units and the 7 kOhm resistor, so the settling row keeps its margin, and the follower's
+   figure is listed in signoff/pending.
 
 Drawn core
 ----------
