@@ -172,8 +172,8 @@ CORNER=ss_hot` runs one bench at one corner, `make blocks` runs the block benche
 crossings and mismatch records of doc/corners.rst (about 4 minutes each on 8 cores).
 `.ci/run` builds everything, runs the tests and both sign-offs from a clean clone, and prints
 its own CPU time at the end. One run in a clean clone with CI=true and an empty HOME took 39.7
-CPU-minutes (2,349 s user and 32 s system) and 5.6 minutes on 8 cores, of which
-`signoff run signoff/meason.toml` was 38.8 CPU-minutes.
+CPU-minutes (2,349 s user and 32 s system) and 5.6 minutes on 8 cores. Almost all of it is
+`signoff run signoff/meason.toml`, which took 38.8 CPU-minutes in a separate run.
 
 ## Files
 
