@@ -92,19 +92,14 @@ def test_missing_samples_fail(tmp_path):
     assert "no samples of ss_cold" in result.stderr
 
 
-def test_garbled_figure_fails(tmp_path):
+@pytest.mark.parametrize("sample, old, new, message", [
+    (2, "code0_mv = -5", "code0_mv = -5.0.1", "not a number"),
+    (1, "lsb_mv", "lsb_uv", "no figure lsb_mv"),
+])
+def test_bad_log_fails(tmp_path, sample, old, new, message):
     offset_runs(tmp_path, "tt", [0.1, 0.2], [-5, -5], [5, 5])
-    log = tmp_path / "spec" / "offset" / "tt_sample_2" / "run.log"
-    log.write_text(log.read_text().replace("code0_mv = -5", "code0_mv = -5.0.1"))
+    log = tmp_path / "spec" / "offset" / f"tt_sample_{sample}" / "run.log"
+    log.write_text(log.read_text().replace(old, new))
     result = run(tmp_path, "--corners", "tt")
     assert result.returncode != 0
-    assert "not a number" in result.stderr
-
-
-def test_missing_figure_fails(tmp_path):
-    offset_runs(tmp_path, "tt", [0.1, 0.2], [-5, -5], [5, 5])
-    log = tmp_path / "spec" / "offset" / "tt_sample_1" / "run.log"
-    log.write_text(log.read_text().replace("lsb_mv", "lsb_uv"))
-    result = run(tmp_path, "--corners", "tt")
-    assert result.returncode != 0
-    assert "no figure lsb_mv" in result.stderr
+    assert message in result.stderr
