@@ -98,3 +98,29 @@ montecarlo: all
 
 clean:
 	rm -rf $(BUILD)
+
+# DATASHEET CURVES
+# Each curve from its own bench run into build/curves, then drawn into doc/.
+.PHONY: curves
+CURVES := $(BUILD)/curves
+comma  := ,
+curve_run = signoff sim $(CONFIG) $(1) -j $(JOBS) --out $(CURVES)/$(1) $(2) > $(CURVES)/$(1).log 2>&1 || { cat $(CURVES)/$(1).log; exit 1; }
+curve_file = $(CURVES)/$(1)/spec/$(1)/$(2)/$(3)
+
+curves: all
+	@mkdir -p $(CURVES)
+	$(call curve_run,loop,--corner tt$(comma)ff_hot)
+	$(PYTHON) scripts/plot_curves.py loop doc/loop_gain.png \
+	  tt=$(call curve_file,loop,tt,loop_gain.txt) ff_hot=$(call curve_file,loop,ff_hot,loop_gain.txt)
+	$(call curve_run,step,--corner tt$(comma)ss_cold)
+	$(PYTHON) scripts/plot_curves.py step doc/step.png \
+	  tt=$(call curve_file,step,tt,step_wave.txt) ss_cold=$(call curve_file,step,ss_cold,step_wave.txt)
+	$(call curve_run,overrange,--corner tt$(comma)ss_cold)
+	$(PYTHON) scripts/plot_curves.py overrange doc/overrange.png \
+	  tt=$(call curve_file,overrange,tt,overrange_wave.txt) \
+	  ss_cold=$(call curve_file,overrange,ss_cold,overrange_wave.txt)
+	$(call curve_run,codes,--corner tt --at temp=0$(comma)27$(comma)70)
+	$(PYTHON) scripts/plot_curves.py codes doc/trim_codes.png \
+	  "0 C=$(call curve_file,codes,tt_temp_0.0,codes_offsets.txt)" \
+	  "27 C=$(call curve_file,codes,tt_temp_27.0,codes_offsets.txt)" \
+	  "70 C=$(call curve_file,codes,tt_temp_70.0,codes_offsets.txt)"

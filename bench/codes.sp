@@ -20,6 +20,8 @@ while code < 64
   reset
   op
   let offsets[code] = (v(out) - v(vcm)) * 1e3
+  let offset_now = offsets[code]
+  echo "$&code $&offset_now" >> codes_offsets.txt
   destroy op1
   let code = code + 1
 end

@@ -80,5 +80,15 @@ echo "f_cross_mhz = $&f_cross_mhz"
 echo "loop_dc_db = $&dc_gain_db"
 echo "pm_fol_deg = $&pm_fol_deg"
 echo "f_fol_mhz = $&f_fol_mhz"
+
+* LOOP GAIN FOR THE DATASHEET
+let loop_db = 20 * log10(t_mag)
+let loop_deg = t_phase
+let follower_db = 20 * log10(t_mag_f)
+let follower_deg = t_phase_f
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata loop_gain.txt loop_db loop_deg follower_db follower_deg
 .endc
 .end

@@ -1,0 +1,67 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "plot_curves.py"
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+def write_columns(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_codes(path, count=64):
+    path.write_text("".join(f"{code} {(code - 32) * 0.18:.4f}\n" for code in range(count)))
+
+
+def test_every_kind_plots(tmp_path):
+    frequency = np.logspace(1, 5, 30)
+    write_columns(tmp_path / "loop.txt", ["frequency", "loop_db", "loop_deg", "follower_db", "follower_deg"],
+                  [frequency, 80 - 20 * np.log10(frequency), -90 + 0 * frequency, 70 + 0 * frequency,
+                   -100 + 0 * frequency])
+    time = np.linspace(0, 65e-6, 40)
+    write_columns(tmp_path / "step.txt", ["time", "v(out)", "v(elec)", "v(vcm)", "@iin[current]"],
+                  [time, 0.9 + 0 * time, 0.9 + 0 * time, 0.9 + 0 * time, 0 * time])
+    write_columns(tmp_path / "noise.txt", ["frequency", "transistors", "model"],
+                  [frequency, 1e-12 + 0 * frequency, 1.1e-12 + 0 * frequency])
+    write_codes(tmp_path / "codes.txt")
+    for kind, source in (("loop", "loop.txt"), ("step", "step.txt"), ("overrange", "step.txt"),
+                         ("noise", "noise.txt"), ("codes", "codes.txt")):
+        result = run(kind, tmp_path / f"{kind}.png", f"tt={tmp_path / source}")
+        assert result.returncode == 0, result.stderr
+        assert (tmp_path / f"{kind}.png").stat().st_size > 1000
+
+
+def test_missing_file_fails(tmp_path):
+    result = run("loop", tmp_path / "loop.png", f"tt={tmp_path / 'none.txt'}")
+    assert result.returncode == 1
+    assert "none.txt" in result.stderr
+
+
+def test_short_code_sweep_fails(tmp_path):
+    write_codes(tmp_path / "codes.txt", count=63)
+    result = run("codes", tmp_path / "codes.png", f"tt={tmp_path / 'codes.txt'}")
+    assert result.returncode == 1
+    assert "codes 0 to 63" in result.stderr
+
+
+def test_negative_density_fails(tmp_path):
+    frequency = np.logspace(1, 5, 30)
+    write_columns(tmp_path / "noise.txt", ["frequency", "transistors", "model"],
+                  [frequency, -1e-12 + 0 * frequency, 1e-12 + 0 * frequency])
+    result = run("noise", tmp_path / "noise.png", f"tt={tmp_path / 'noise.txt'}")
+    assert result.returncode == 1
+    assert "not positive" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [("hum", "out.png", "tt=a.txt"), ("loop", "out.png", "a.txt"), ("loop",)])
+def test_usage_errors(arguments):
+    assert run(*arguments).returncode == 2
