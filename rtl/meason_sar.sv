@@ -33,11 +33,15 @@ module meason_sar (
   logic [2:0] bit_index;
   logic [SYNC_STAGES-1:0] reset_sync;
   logic       reset_n;
+  logic       clear_n;  // rst_n and en, the synchroniser's only asynchronous clear
 
   // RESET SYNCHRONIZER
   // en and rst_n both assert at once and release on the clock, so a release close to an edge cannot split the state.
-  always_ff @(posedge clk or negedge rst_n or negedge en) begin
-    if (!rst_n || !en) reset_sync <= '0;
+  // A glitch of the AND when rst_n and en cross can only be a short release, which the second stage does not pass on.
+  assign clear_n = rst_n & en;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) reset_sync <= '0;
     else reset_sync <= {reset_sync[SYNC_STAGES-2:0], 1'b1};
   end
 
