@@ -19,8 +19,9 @@ CHAIN_SEEDS  ?= 10
 CHAIN_DRAW   ?= 2
 
 .PHONY: all rtl layout layout-png chain plot bench blocks test signoff crossings montecarlo clean
+.PHONY: flow flow-png
 
-all: rtl layout
+all: rtl layout flow
 
 rtl: $(VVP)
 
@@ -44,6 +45,22 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout-png: $(GDS)
 	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(GDS) doc/meason_core_layout.png
+
+# Search logic through the kit's OpenROAD flow, rebuilt from scratch when a source changes
+FLOW_CORES   ?= 2
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/meason_sar/base
+FLOW_GDS     := $(FLOW_RESULTS)/6_final.gds
+FLOW_SOURCES := rtl/meason_sar.sv $(wildcard scripts/flow/*.mk scripts/flow/*.sdc scripts/flow/*.sh)
+
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): $(FLOW_SOURCES)
+	rm -rf $(BUILD)/flow
+	NUM_CORES=$(FLOW_CORES) scripts/flow/run_flow.sh
+
+# doc/meason_sar_layout.png from the routed GDS
+flow-png: $(FLOW_GDS)
+	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(FLOW_GDS) doc/meason_sar_layout.png
 
 # Main job: power-up, calibration and pulses at one corner
 chain: all

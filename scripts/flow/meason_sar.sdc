@@ -1,0 +1,29 @@
+current_design meason_sar
+
+# CLOCK
+create_clock -name clk -period 1000 [get_ports clk]
+
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# COMPARATOR
+# cmp is launched by the falling edge that raises strobe and is captured on the next rising
+# edge. 13.28 ns is the comparator's decision time at ss_cold, the worst of ss_cold, ss_hot
+# and fs_hot in `signoff sim signoff/meason.toml comp` on the schematic. 2 ns is added for
+# strobe's own flop and the kit buffer ahead of the comparator.
+set_input_delay -clock clk -clock_fall -max 15.3 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
+
+# OTHER INPUTS
+# rst_n and en only clear the reset synchroniser, which releases on the clock.
+set_input_delay -clock clk 200 [get_ports cal_en]
+set_false_path -from [get_ports {rst_n en}]
+
+# OUTPUTS
+# Loads are the input pins of the channel's kit cells at the slow corner. ready and sat leave
+# the channel and are given one inv_1.
+set_output_delay -clock clk 0 [all_outputs]
+set_load 0.0069 [get_ports run]
+set_load 0.0038 [get_ports eval]
+set_load 0.0017 [get_ports strobe]
+set_load 0.0022 [get_ports {trim[*] ready sat}]
