@@ -242,3 +242,12 @@ Extra edge in the settling script
    Where the input current reverses, a few samples near zero counted as a plateau of their own,
    so the script found four edges. Plateaus shorter than 1 us are now ignored, and each edge
    starts where the current leaves its plateau, because the output moves from there.
+
+Search logic synthesis and flow
+-------------------------------
+
+Two asynchronous edges in the reset synchroniser
+   The synchroniser was cleared by rst_n and by en as two edges of one process, which Icarus
+   accepts but Yosys and read_slang reject, so no netlist could be made. rst_n and en are now
+   combined by an AND ahead of the synchroniser, its only asynchronous clear. The chain at tt
+   gives the same ready time (79.55 us) and code (32) as before.
