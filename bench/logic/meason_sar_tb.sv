@@ -66,12 +66,16 @@ module meason_sar_tb;
   realtime last_fall = -1.0;
   realtime strobe_rise = -1.0;
   realtime eval_fall = -1.0;
+  realtime eval_rise = -1.0;
   int eval_pulses = 0;
   int strobe_pulses = 0;
 
   always @(negedge clk) last_fall = $realtime;
   always @(negedge eval) eval_fall = $realtime;
-  always @(posedge eval) eval_pulses++;
+  always @(posedge eval) begin
+    eval_rise = $realtime;
+    eval_pulses++;
+  end
 
   // Outputs are sampled 1 ns after every clock edge.
   always @(clk) begin
@@ -87,6 +91,8 @@ module meason_sar_tb;
     strobe_pulses++;
     check(clk === 1'b0 && last_fall == $realtime, "strobe rises at a falling clock edge");
     check(eval === 1'b1, "strobe rises while eval is high");
+    // The op-amp integrates for 3.5 clocks before the comparator decides.
+    check($realtime == eval_rise + 3.5 * PERIOD, "strobe 3.5 clocks after eval rises");
   end
 
   always @(negedge strobe) begin
