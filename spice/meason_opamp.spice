@@ -23,6 +23,16 @@ XM4_3 n4_2 da vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps
 XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=2 as=3.77 ad=1.885 ps=27.16 pd=13.58  $ gate centred on da over the corners
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 ps=84.64 pd=84.64  $ 15 reference units, 57 uA
 
+* ROW-END DUMMIES
+* Gates on the rails, not on their own diffusion, because a gate on tail or db costs the
+* follower about 2 deg of phase margin each on the extracted core.
+XMd1 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd2 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd3 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd4 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd5 da vss da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=1 as=0 ad=3.4 ps=0 pd=20.68
+XMd6 db vss db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=1 as=0 ad=3.4 ps=0 pd=20.68
+
 * COMPENSATION
 XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=30  $ about 7 kOhm, zero below the follower crossover for its margin at ss_cold
 XCc1 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ three units, 3.4 pF, for the follower's margin at ss_cold

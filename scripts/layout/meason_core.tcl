@@ -87,8 +87,8 @@ proc tap {tap contact x0 y0 x1 y1 {metal 1}} {
 
 # FINGER ROW
 # Horizontal diffusion, vertical gates. sdnets has one net per source or drain strip and
-# gnets one per gate: the net of the top strap, of the bottom strap, or D for a dummy tied
-# to its outer strip. Every strip carries li and m1 over its contacts. Returns a dict with
+# gnets one per gate: the net of the top strap, of the bottom strap, D for a dummy tied
+# to its outer strip, or T for a dummy whose pad the caller ties to a rail. Every strip carries li and m1 over its contacts. Returns a dict with
 # the strip centres and nets, the gate centres and the strap heights.
 proc mosrow {x0 yb w l gate diff dcon sdw sdnets gnets topnet botnet} {
     set n [llength $gnets]
@@ -113,6 +113,7 @@ proc mosrow {x0 yb w l gate diff dcon sdw sdnets gnets topnet botnet} {
     set ybot0 [expr {$yb - 0.9}]
     set ybot1 [expr {$yb - 0.4}]
     set gx {}
+    set tiex {}
     set top {}
     set bot {}
     for {set k 0} {$k < $n} {incr k} {
@@ -131,6 +132,14 @@ proc mosrow {x0 yb w l gate diff dcon sdw sdnets gnets topnet botnet} {
             r li [expr {min($outer, $gc) - 0.085}] [expr {$yc - 0.165}] [expr {max($outer, $gc) + 0.085}] [expr {$yc + 0.165}]
             r li [expr {$outer - 0.085}] [expr {$yt - 0.1}] [expr {$outer + 0.085}] [expr {$yc}]
             r pc [expr {$gc - 0.085}] [expr {$yc - 0.085}] [expr {$gc + 0.085}] [expr {$yc + 0.085}]
+        } elseif {$net eq "T"} {
+            # Dummy: poly pad above with its own li, tied by the caller
+            r poly $g0 $yb $g1 $ytop1
+            r poly $g0 [expr {$yb - 0.13}] $g1 $yb
+            set yc [expr {$yt + 0.65}]
+            r li [expr {$gc - 0.165}] [expr {$yc - 0.165}] [expr {$gc + 0.165}] [expr {$yc + 0.165}]
+            r pc [expr {$gc - 0.085}] [expr {$yc - 0.085}] [expr {$gc + 0.085}] [expr {$yc + 0.085}]
+            lappend tiex $gc
         } elseif {$net eq "P"} {
             # Own contact, drawn by the caller
             r poly $g0 $yt $g1 $ytop1
@@ -161,7 +170,7 @@ proc mosrow {x0 yb w l gate diff dcon sdw sdnets gnets topnet botnet} {
             r mcon [expr {$gc - 0.085}] [expr {$yc - 0.085}] [expr {$gc + 0.085}] [expr {$yc + 0.085}]
         }
     }
-    return [dict create sdx $sdx sdnets $sdnets gx $gx x0 $x0 x1 $xend yb $yb yt $yt \
+    return [dict create sdx $sdx sdnets $sdnets gx $gx tiex $tiex x0 $x0 x1 $xend yb $yb yt $yt \
         ytop [expr {$yt + 0.65}] ybot [expr {$yb - 0.65}] \
         topx [lindex $strapx 0] botx [lindex $strapx 1]]
 }
@@ -192,7 +201,7 @@ set pair_pitch [expr {$pair_finger_w + 3.3}]
 set pair_rowlist {}
 for {set row 0} {$row < $pair_rows} {incr row} {
     set sdnets {tail tail}
-    set gnets {D}
+    set gnets {T}
     for {set u 0} {$u < $units_per_row} {incr u} {
         set a [expr {($u % 4 == 0 || $u % 4 == 3) ^ ($row % 2)}]
         if {$a} {
@@ -203,11 +212,15 @@ for {set row 0} {$row < $pair_rows} {incr row} {
             lappend sdnets db tail
         }
     }
-    lappend gnets D
+    lappend gnets T
     lappend sdnets tail
     set yb [expr {$pair_y0 + $row * $pair_pitch}]
     set pr [mosrow $pair_x0 $yb $pair_finger_w $pair_l pfetlvt pdiff pdc $pair_sdw $sdnets $gnets inn inp]
     lappend pair_rowlist $pr
+
+    # Dummy gates go to the well tap above, because a gate on the tail loads the follower
+    set tap_y [expr {$row < $pair_rows - 1 ? $yb + $pair_pitch - 1.505 : $yb + $pair_finger_w + 1.505}]
+    foreach gc [dict get $pr tiex] { vwire li $gc [dict get $pr ytop] $tap_y 0.17 }
     bus $pr tail [expr {$yb + 0.2 * $pair_finger_w}]
     bus $pr da [expr {$yb + 0.5 * $pair_finger_w}] [expr {$pair_x0 - 4.2}]
     bus $pr db [expr {$yb + 0.8 * $pair_finger_w}] {} [expr {-$pair_x0 + 4.2}]
@@ -259,7 +272,7 @@ for {set k 0} {$k < 2 * $load_fingers} {incr k} {
     lappend stacks [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
 }
 set sdnets {}
-set gnets {D}
+set gnets {T}
 set load_nets {vss da db}
 foreach side {3 4} {
     for {set i 1} {$i < $load_stack} {incr i} { lappend load_nets n${side}_$i }
@@ -277,7 +290,7 @@ foreach side $stacks k [lsearch -all $stacks *] {
         lappend sdnets $node
     }
 }
-lappend gnets D
+lappend gnets T
 lappend sdnets [lindex $sdnets end]
 set load_gates [llength $gnets]
 set load_width [expr {($load_gates + 1) * $load_sdw + $load_gates * $load_l}]
@@ -590,6 +603,12 @@ foreach x [list [expr {-$ring_x - 0.205}] [expr {$ring_x + 0.205}]] {
     vwire m1 $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.32
 }
 stack12 $vss_x [expr {$ring_y0 - 0.205}]
+
+# Mirror dummy gates to the ring, off da and db
+foreach gc [dict get $lr tiex] {
+    set xr [expr {$gc < 0 ? -$ring_x - 0.205 : $ring_x + 0.205}]
+    hwire li $xr $gc [dict get $lr ytop] 0.17
+}
 
 # TRUNKS
 set row0 [lindex $pair_rowlist 0]
