@@ -30,16 +30,26 @@ Rh vss half 1k
 Rhb high halfb 1k
 
 * FOLLOWER
-* Rfol stands in for sw_fol, and Ccomp for the comparator input.
+* The channel in the reset phase of calibration: sw_fol closed, the other switches open, and fb
+* floating behind sw_in.
 Rinp inp_src inp 1k
+XCvcm1 inp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm2 inp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm3 inp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm4 inp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcore vdd vss vbp inp inn core_out t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 half halfb meason_core
 Vprobe out core_out dc 0 ac 0
 Iprobe 0 core_out dc 0 ac 0
-Rfol out inn 1k
+Xsw_fol inn out vdd vss vdd vss meason_tgate_fol
+Xsw_cal inn inp vss vdd vdd vss meason_tgate_cal
+Xsw_sense inn elec vss vdd vdd vss meason_tgate_sense
+Xsw_in elec fb vss vdd vdd vss meason_tgate_in
+Xfeedback fb out vss meason_feedback
+Xcomp vdd vss out inp vss cmp meason_comp
 Cnext out vss 2p
-Ccomp out vss 5f
-Rfb out vcm 25k
-Cfb out vcm 2p
+Rs elec randles 5k
+Rct randles vcm 10meg
+Cdl randles vcm 1n
 
 .control
 op

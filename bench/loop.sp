@@ -5,6 +5,10 @@ Meason loop: phase margin in run mode with the Randles electrode, and of the cal
 Vdd vdd 0 {vdd}
 Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 1k
+XCvcm1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm2 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm3 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm4 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 Vbath bath 0 {vcm}
 Ren vdd en 1k
 Xbias vdd 0 en vbp meason_bias
@@ -26,16 +30,22 @@ Rct randles bath 10meg
 Cdl randles bath 1n
 
 * CALIBRATION FOLLOWER
-* sw_fol closed, sw_in and sw_sense open, the follower broken the same way.
-Xcore_f vdd 0 vbp vcm inn_f core_out_f vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd meason_core
+* sw_fol closed, sw_in and sw_sense open, the follower broken the same way. It has its own
+* vcm node, because a node shared behind Rvcm would carry both pairs' gates.
+Rvcm_f vcm_src vcm_f 1k
+XCvcm1_f vcm_f 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm2_f vcm_f 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm3_f vcm_f 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm4_f vcm_f 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+Xcore_f vdd 0 vbp vcm_f inn_f core_out_f vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd meason_core
 Vprobe_f out_f core_out_f dc 0 ac 0
 Iprobe_f 0 core_out_f dc 0 ac 0
 Xfeedback_f fb_f out_f 0 meason_feedback
 Xsw_in_f elec_f fb_f 0 vdd vdd 0 meason_tgate_in
 Xsw_sense_f inn_f elec_f 0 vdd vdd 0 meason_tgate_sense
 Xsw_fol_f inn_f out_f vdd 0 vdd 0 meason_tgate_fol
-Xsw_cal_f inn_f vcm 0 vdd vdd 0 meason_tgate_cal
-Xcomp_f vdd 0 out_f vcm 0 cmp_f meason_comp
+Xsw_cal_f inn_f vcm_f 0 vdd vdd 0 meason_tgate_cal
+Xcomp_f vdd 0 out_f vcm_f 0 cmp_f meason_comp
 Cnext_f out_f 0 2p
 Rs_f elec_f randles_f 5k
 Rct_f randles_f bath 10meg

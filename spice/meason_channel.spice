@@ -7,6 +7,14 @@ Xcore vdd vss vbp vcm inn out tr5 tr4 tr3 tr2 tr1 tr0 trb5 trb4 trb3 trb2 trb1 t
 Xfeedback fb out vss meason_feedback
 Xcomp vdd vss out vcm strobe_buf cmp meason_comp
 
+* VCM DECOUPLING
+* The pair's tail moves inp through its gate capacitance, and vcm comes through the system's
+* source resistance, so the follower's phase margin needs about 5 pF on vcm at the core.
+XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCvcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
 * MODE SWITCHES
 * The signal current flows through sw_in alone, and the op-amp senses the electrode through
 * sw_sense, which carries no current, so the electrode stays the virtual ground.
