@@ -242,3 +242,35 @@ Extra edge in the settling script
    Where the input current reverses, a few samples near zero counted as a plateau of their own,
    so the script found four edges. Plateaus shorter than 1 us are now ignored, and each edge
    starts where the current leaves its plateau, because the output moves from there.
+
+Calibration follower
+--------------------
+
+Follower margin lost on the extracted core
+   At ss, 70 C with low passives the loop bench gave the follower 51.0 deg with the core's
+   schematic and 39.1 deg with its extraction. Edited copies of that extracted deck split the
+   loss: an ideal sw_fol gave 42.8 deg, dropping every wiring capacitor of the core 42.9 deg,
+   moving the gates of the four pair dummies from tail to vdd and of the db mirror dummy from db
+   to vss about 2 deg each, and a vcm source of 1 Ohm instead of 1 kOhm 41.8 deg. Removing the
+   2 pF next-stage load gave 47.6 deg, but that load is the specification's. Rz of 25 or 35 um
+   gave 37.0 and 38.2 deg. The dummies now have their gates on the rails (drawn, DRC and LVS
+   clean, and listed in the op-amp's schematic), sw_fol is three times wider (281 Ohm at
+   ss_cold), and four MIM units (25 by 25 um, about 5 pF) decouple vcm at the core in the
+   channel. On the extracted core the follower reads 45.9 to 64.5 deg at the seven crossings and
+   47.0 to 62.6 deg at the five corners (loop bench), and the slowest settling edge stays at
+   3.05 us at ss_cold.
+
+Loop bench shared vcm between its two halves
+   The run-mode and follower halves of the loop bench hung both cores' inp on one vcm node
+   behind the 1 kOhm source, so the follower's inp carried twice the pair's gate capacitance,
+   which damps the tail's pull on inp. With the dummies and the wider sw_fol in and no vcm
+   decoupling, a follower on its own vcm node read 43.7 deg at ss, 70 C with low passives
+   against 45.9 deg on the shared node, and 43.8 against 47.2 deg at ff_hot. The follower half
+   now has its own source resistor and decoupling.
+
+Follower bench with stand-ins
+   The follower bench put 1 kOhm in place of sw_fol at every corner and hung Rf and Cf from out
+   to vcm, although sw_in is open during calibration and fb floats. It read 31.5 deg at ff_hot
+   where the loop bench read 42.2 deg. It now carries the channel's four switches in their reset
+   phase, the feedback network, the comparator and the Randles electrode, and agrees with the
+   loop bench's follower within 0.03 deg.
