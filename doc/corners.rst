@@ -43,9 +43,9 @@ Every figure on this page comes from that mix, unless it is marked schematic.
 Locked corners
 --------------
 
-The rows of the specification are in the README. The table below holds the figures of the same
-run (``signoff run signoff/meason.toml``, plain runs) that no row judges but the plan sets a
-target for.
+The rows of the specification are in the README. The table below holds figures that no row
+judges but the plan sets a target for, from plain runs of each bench at each corner
+(``signoff sim signoff/meason.toml BENCH --corner NAME``) with vcm decoupled at the core.
 
 .. list-table::
    :header-rows: 1
@@ -58,11 +58,11 @@ target for.
      - fs_hot
      - Target
    * - Follower phase margin (deg), loop bench
-     - 50.5
-     - 54.8
-     - 50.5
-     - 42.2
-     - 49.2
+     - 56.2
+     - 62.6
+     - 57.2
+     - 47.0
+     - 55.4
      - at least 45 at ss_cold
    * - Loop gain at DC (dB), run mode
      - 73.2
@@ -76,12 +76,12 @@ target for.
      - 0.59
      - 0.54
      - 0.30
-     - 0.60
+     - 0.61
      - under 1
    * - Slowest settling edge (us), step bench
      - 0.47
-     - 3.07
-     - 1.63
+     - 3.05
+     - 1.60
      - 0.33
      - 0.46
      - row: at most 10
@@ -104,13 +104,12 @@ target for.
      - 56.2
      - 59.1
      - 64.9
-     - 62.7
+     - 62.6
      - stretch: at least 60
 
-The follower's margin at ff_hot sits under the 45 deg that the plan asks for at ss_cold. The
-chain still calibrates there: the plain run ends at code 35 with 0.030 mV of residual offset,
-and the ten seeds of ``make montecarlo`` at ff_hot with at most 0.083 mV. The figure stays listed
-in signoff/pending.
+The follower's margin is lowest at ff_hot, where its crossover is highest (18.9 MHz). The chain
+calibrates there: the plain run ends at code 35 with 0.030 mV of residual offset, and three
+mismatch seeds (``--samples 3``) with at most 0.102 mV.
 
 Crossings
 ---------
@@ -123,15 +122,14 @@ against the specification's row or the plan's design target and writes the table
 chain was not run at the crossings.
 
 - Every row that the crossing benches measure is met at every crossing: op-amp noise at most
-  10.55 nV/rtHz (sf, 70 C), input current noise at most 0.694 nA, phase margin at least 69.2
-  deg, settling at most 3.58 us and bias start-up at most 12.98 us.
+  10.55 nV/rtHz (sf, 70 C), input current noise at most 0.694 nA, phase margin at least 70.8
+  deg, settling at most 3.56 us and bias start-up at most 12.98 us.
 - The trim step is 0.201 and 0.202 mV at ff, 1.62 V, 70 C and ss, 70 C with low passives,
   against the 0.2 mV design target. The residual budget grows by 1 uV.
-- The follower's phase margin is 39.1 to 42.1 deg at the three crossings with low passives,
-  where the Miller capacitor is smallest. A longer nulling resistor (about 9 kOhm) made it worse
-  (33.4 deg at ss, 70 C). A fourth Miller unit lifted it to 48.3 to 52.1 deg but slowed the
-  slowest settling edge at ss_cold from 3.07 to 5.09 us, so it was not kept. This is listed in
-  signoff/pending.
+- The follower's phase margin is 45.9 to 50.8 deg at the three crossings with low passives,
+  where the Miller capacitor is smallest, and 57.3 to 65.4 deg at the others. It was 39.1 to
+  42.1 deg there before the dummy gates went to the rails, sw_fol was widened and vcm was
+  decoupled at the core (Design failures, "Calibration follower").
 - Supply rejection (stretch) misses 60 dB at four crossings, down to 52.9 dB at sf, 0 C.
 
 .. include:: crossings_table.rst

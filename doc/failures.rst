@@ -256,7 +256,7 @@ Follower margin lost on the extracted core
    gave 37.0 and 38.2 deg. The dummies now have their gates on the rails (drawn, DRC and LVS
    clean, and listed in the op-amp's schematic), sw_fol is three times wider (281 Ohm at
    ss_cold), and four MIM units (25 by 25 um, about 5 pF) decouple vcm at the core in the
-   channel. On the extracted core the follower reads 45.9 to 64.5 deg at the seven crossings and
+   channel. On the extracted core the follower reads 45.9 to 65.4 deg at the seven crossings and
    47.0 to 62.6 deg at the five corners (loop bench), and the slowest settling edge stays at
    3.05 us at ss_cold.
 
