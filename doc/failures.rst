@@ -258,7 +258,10 @@ Follower margin lost on the extracted core
    ss_cold), and four MIM units (25 by 25 um, about 5 pF) decouple vcm at the core in the
    channel. On the extracted core the follower reads 45.9 to 65.4 deg at the seven crossings and
    47.0 to 62.6 deg at the five corners (loop bench), and the slowest settling edge stays at
-   3.05 us at ss_cold.
+   3.05 us at ss_cold. The wider sw_fol injects about three times the charge when it opens, but
+   sw_cal already holds inn then, so the charge goes into the decoupled vcm. The chain's plain
+   runs end at the same codes as before at the five corners (32, 30, 33, 35 and 34), ten seeds
+   at tt leave at most 0.176 mV and three seeds at ff_hot at most 0.102 mV.
 
 Loop bench shared vcm between its two halves
    The run-mode and follower halves of the loop bench hung both cores' inp on one vcm node
