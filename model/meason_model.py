@@ -1,0 +1,292 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+# Randles electrode of the specification
+RANDLES_SERIES = 5e3
+RANDLES_TRANSFER = 10e6
+RANDLES_DOUBLE_LAYER = 1e-9
+LOAD_RESISTANCE = 10e3
+
+BAND = (10.0, 100e3)  # Hz, integrated noise
+BITS = 6
+MID_SCALE = 32
+
+
+class ModelError(ValueError):
+    pass
+
+
+def parameter(figures, name, minimum=0.0, inclusive=False):
+    """One parameter by name, a finite number above minimum (or equal, when inclusive)."""
+    if name not in figures:
+        raise ModelError(f"missing parameter {name}")
+    raw = figures[name]
+    if isinstance(raw, bool):
+        raise ModelError(f"parameter {name} is not a number: {raw!r}")
+    try:
+        value = float(raw)
+    except (TypeError, ValueError):
+        raise ModelError(f"parameter {name} is not a number: {raw!r}") from None
+    if not math.isfinite(value):
+        raise ModelError(f"parameter {name} is not finite: {raw!r}")
+    if value < minimum or (value == minimum and not inclusive):
+        bound = "at least" if inclusive else "above"
+        raise ModelError(f"parameter {name} = {value:g} must be {bound} {minimum:g}")
+    return value
+
+
+def thermal(temperature):
+    """4kT in V^2/(Hz Ohm), temperature in K."""
+    return 4 * BOLTZMANN * temperature
+
+
+# NOISE
+
+@dataclass(frozen=True)
+class NoiseParameters:
+    en_white: float              # V/rtHz, op-amp as a follower with its bias and DAC
+    flicker_corner: float        # Hz
+    feedback_resistance: float   # Ohm, Rf + Ron of sw_in
+    feedback_capacitance: float  # F
+    sense_resistance: float      # Ohm, Ron of sw_sense
+    temperature: float           # K
+
+    @classmethod
+    def from_figures(cls, figures):
+        return cls(
+            en_white=parameter(figures, "en_white"),
+            flicker_corner=parameter(figures, "flicker_corner", inclusive=True),
+            feedback_resistance=parameter(figures, "feedback_resistance"),
+            feedback_capacitance=parameter(figures, "feedback_capacitance", inclusive=True),
+            sense_resistance=parameter(figures, "sense_resistance", inclusive=True),
+            temperature=parameter(figures, "temperature"),
+        )
+
+
+def en_squared(frequency, p, en=None):
+    """Op-amp input voltage noise with sw_sense in series, V^2/Hz. en, when given, replaces
+    the fitted op-amp term by a measured density."""
+    frequency = np.asarray(frequency, dtype=float)
+    if en is None:
+        opamp = p.en_white ** 2 * (1 + p.flicker_corner / frequency)
+    else:
+        opamp = np.asarray(en, dtype=float) ** 2
+    return opamp + thermal(p.temperature) * p.sense_resistance
+
+
+def feedback_impedance(frequency, resistance, capacitance):
+    """Zf = (Rf + Ron) || 1/(s Cf)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return resistance / (1 + s * resistance * capacitance)
+
+
+def load_impedance(frequency, resistance=LOAD_RESISTANCE):
+    return np.full(np.shape(frequency), complex(resistance))
+
+
+def randles_impedance(frequency, series=RANDLES_SERIES, transfer=RANDLES_TRANSFER,
+                      double_layer=RANDLES_DOUBLE_LAYER):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return series + transfer / (1 + s * transfer * double_layer)
+
+
+def input_noise_density(frequency, p, source=load_impedance, en=None):
+    """Input-referred current noise in^2(f) in A^2/Hz with source impedance source(f)."""
+    source_admittance = 1 / source(frequency)
+    feedback_admittance = 1 / feedback_impedance(frequency, p.feedback_resistance,
+                                                 p.feedback_capacitance)
+    four_kt = thermal(p.temperature)
+    return (en_squared(frequency, p, en) * np.abs(source_admittance + feedback_admittance) ** 2
+            + four_kt * feedback_admittance.real + four_kt * source_admittance.real)
+
+
+def integrate_power_law(frequency, density):
+    """Integral of a positive density taken as a power law between neighbouring points."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise ModelError("frequency and density must be equal vectors of two points or more")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ModelError("density must be finite and positive")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ModelError("frequency must be positive and rising")
+
+    ratio = frequency[1:] / frequency[:-1]
+    exponent = np.log(density[1:] / density[:-1]) / np.log(ratio)
+    start = density[:-1] * frequency[:-1]
+    near_minus_one = np.abs(exponent + 1) < 1e-9
+    safe = np.where(near_minus_one, 0.0, exponent + 1)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        general = start * (ratio ** safe - 1) / np.where(near_minus_one, 1.0, safe)
+    segments = np.where(near_minus_one, start * np.log(ratio), general)
+    return float(np.sum(segments))
+
+
+def frequency_grid(low=BAND[0], high=BAND[1], per_decade=200):
+    decades = math.log10(high / low)
+    return np.logspace(math.log10(low), math.log10(high), int(round(decades * per_decade)) + 1)
+
+
+def integrated_noise(p, source=load_impedance, low=BAND[0], high=BAND[1]):
+    """rms input current noise over the band, A."""
+    frequency = frequency_grid(low, high)
+    return math.sqrt(integrate_power_law(frequency, input_noise_density(frequency, p, source)))
+
+
+def fit_en(frequency, en):
+    """en_w and f_c of en^2 = en_w^2 (1 + f_c/f), least squares on the relative error."""
+    frequency = np.asarray(frequency, dtype=float)
+    en = np.asarray(en, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != en.shape or len(frequency) < 3:
+        raise ModelError("the noise fit needs equal vectors of three points or more")
+    if not np.all(np.isfinite(en)) or np.any(en <= 0) or np.any(frequency <= 0):
+        raise ModelError("the noise fit needs positive, finite densities and frequencies")
+
+    power = en ** 2
+    basis = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise ModelError(f"the noise fit gives no white floor or a negative flicker term "
+                         f"({white:.3e} V^2/Hz, {flicker:.3e} V^2)")
+    return math.sqrt(white), flicker / white
+
+
+# FINITE GAIN
+
+@dataclass(frozen=True)
+class LoopParameters:
+    dc_gain: float      # A0, V/V
+    gbw: float          # Hz
+    feedback_resistance: float
+    feedback_capacitance: float
+
+    @classmethod
+    def from_figures(cls, figures):
+        return cls(
+            dc_gain=parameter(figures, "dc_gain"),
+            gbw=parameter(figures, "gbw"),
+            feedback_resistance=parameter(figures, "feedback_resistance"),
+            feedback_capacitance=parameter(figures, "feedback_capacitance", inclusive=True),
+        )
+
+
+def transimpedance(p, source_impedance):
+    """Zt at low frequency with the op-amp's DC gain, Ohm."""
+    r = p.feedback_resistance
+    return r / (1 + (1 + r / source_impedance) / p.dc_gain)
+
+
+def opamp_gain(frequency, p):
+    s = 1j * np.asarray(frequency, dtype=float)
+    return p.dc_gain / (1 + s * p.dc_gain / p.gbw)
+
+
+def loop_gain(frequency, p, source=load_impedance):
+    """Op-amp gain times the feedback divider from out to the electrode."""
+    zs = source(frequency)
+    zf = feedback_impedance(frequency, p.feedback_resistance, p.feedback_capacitance)
+    return opamp_gain(frequency, p) * zs / (zs + zf)
+
+
+def crossover(p, source=load_impedance, low=1.0, high=1e10):
+    """Frequency where the loop gain falls through 1, by bisection in log frequency."""
+    def excess(frequency):
+        return abs(complex(loop_gain(np.array([frequency]), p, source)[0])) - 1
+
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise ModelError("the loop gain does not cross 1 inside the search range")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def fit_openloop(frequency, magnitude, gbw_frequency=100e3):
+    """A0 from the lowest frequency and GBW as |A|·f where the gain falls at 20 dB a decade."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or len(frequency) < 2:
+        raise ModelError("the open-loop fit needs equal vectors of two points or more")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise ModelError("the open-loop gain must be positive and finite")
+    if not frequency[0] <= gbw_frequency <= frequency[-1]:
+        raise ModelError(f"the open-loop sweep does not hold {gbw_frequency:g} Hz")
+    gain = float(np.exp(np.interp(np.log(gbw_frequency), np.log(frequency), np.log(magnitude))))
+    return float(magnitude[0]), gain * gbw_frequency
+
+
+def fit_feedback(frequency, impedance, low=100.0, high=1e6):
+    """Rf + Ron and Cf from the admittance 1/R + j w Cf at a low and a high frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if not (frequency[0] <= low and high <= frequency[-1]):
+        raise ModelError(f"the feedback sweep does not hold {low:g} and {high:g} Hz")
+    admittance = 1 / impedance
+    conductance = np.interp(low, frequency, admittance.real)
+    susceptance = np.interp(high, frequency, admittance.imag)
+    if conductance <= 0 or susceptance <= 0:
+        raise ModelError("the feedback network is not a resistor in parallel with a capacitor")
+    return 1 / conductance, susceptance / (2 * math.pi * high)
+
+
+# OFFSET AND TRIM
+
+def code_bits(code):
+    code = np.asarray(code)
+    return (code[..., None] >> np.arange(BITS)) & 1
+
+
+def residual(code, offset, lsb, bit_errors=None):
+    """Vr = Vos + (code - 32)·LSB·(1 + eps(code)), out - vcm of the follower at a code.
+
+    A set bit steers its units into the diode side of the mirror, which raises out, so LSB is
+    positive. bit_errors holds the relative error of each bit's current, bit 0 first."""
+    steps = code_bits(code) - code_bits(MID_SCALE)
+    weights = 2.0 ** np.arange(BITS)
+    if bit_errors is not None:
+        weights = weights * (1 + np.asarray(bit_errors, dtype=float))
+    return offset + lsb * np.sum(steps * weights, axis=-1)
+
+
+def integrator_gain(gbw, evaluate_time):
+    return 1 + 2 * math.pi * gbw * evaluate_time
+
+
+def search(offset, lsb, half, comparator=0.0, gain=1.0, bit_errors=None, noise=None):
+    """Final code and sat of the power-up search, bit 5 first, as the search logic runs it.
+
+    In evaluate the half unit adds half (about -LSB/2) and the op-amp integrates, so out - vcm
+    at the strobe is (Vr + half + vn)·gain. cmp is high when that exceeds the comparator's
+    offset, and a high cmp clears the trial bit. noise holds one draw a bit, bit 5 first."""
+    offset = np.asarray(offset, dtype=float)
+    shape = np.broadcast_shapes(offset.shape, np.shape(lsb), np.shape(half), np.shape(comparator))
+    code = np.zeros(shape, dtype=int)
+    for step, bit in enumerate(range(BITS - 1, -1, -1)):
+        trial = code | (1 << bit)
+        settled = residual(trial, offset, lsb, bit_errors) + half
+        if noise is not None:
+            settled = settled + np.asarray(noise)[..., step]
+        cmp = settled * gain > comparator
+        code = np.where(cmp, code, trial)
+    saturated = (code == 0) | (code == 2 ** BITS - 1)
+    return code, saturated
+
+
+def evaluate_noise(en_white, flicker_corner, evaluate_time, search_time):
+    """rms op-amp noise averaged over one evaluate window, V.
+
+    The integrator weighs the noise with sinc^2(pi f T). Flicker noise below 1/search_time is
+    the same for every bit, so it is left to the offset."""
+    white = en_white ** 2 / (2 * evaluate_time)
+    frequency = np.logspace(math.log10(1 / search_time), math.log10(1e3 / evaluate_time), 4001)
+    weight = np.sinc(frequency * evaluate_time) ** 2
+    flicker = en_white ** 2 * flicker_corner * np.trapezoid(weight / frequency, frequency)
+    return math.sqrt(white + flicker)
