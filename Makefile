@@ -18,7 +18,7 @@ OFFSET_SEEDS ?= 100
 CHAIN_SEEDS  ?= 10
 CHAIN_DRAW   ?= 2
 
-.PHONY: all rtl layout layout-png chain plot bench blocks test signoff crossings montecarlo clean
+.PHONY: all rtl layout layout-png chain plot bench blocks test signoff crossings montecarlo yield clean
 
 all: rtl layout
 
@@ -95,6 +95,25 @@ montecarlo: all
 	$(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \
 	  --chain $(BUILD)/montecarlo/chain --seed $(CHAIN_DRAW) > $(BUILD)/montecarlo/table.rst
 	cp $(BUILD)/montecarlo/table.rst doc/montecarlo_table.rst
+
+# Calibration yield on the model: mismatch seeds of the offset and comparator benches and the
+# model bench at every corner, then 1e5 power-ups a corner through the model's search, into
+# doc/yield_table.rst and doc/yield_histogram.png
+YIELD_SEEDS ?= 30
+YIELD_DRAWS ?= 100000
+YIELD_JOBS  ?= 3
+YIELD_TEMPS := 0,70
+
+yield: JOBS = $(YIELD_JOBS)
+yield: all
+	@mkdir -p $(BUILD)/yield
+	@$(call recorded,$(CONFIG) model --corner $(CORNERS) --samples 0,$(BUILD)/yield/model)
+	@$(call recorded,$(CONFIG) offset --corner $(CORNERS) --samples $(YIELD_SEEDS),$(BUILD)/yield/offset)
+	@$(call recorded,$(CONFIG) offset --corner $(CORNERS) --samples $(YIELD_SEEDS) --at temp=$(YIELD_TEMPS),$(BUILD)/yield/drift)
+	@$(call recorded,$(CONFIG) comp --corner $(CORNERS) --samples $(YIELD_SEEDS),$(BUILD)/yield/comp)
+	$(PYTHON) scripts/yield_table.py $(BUILD)/yield --corners $(CORNERS) --draws $(YIELD_DRAWS) --temps $(YIELD_TEMPS) \
+	  --histogram doc/yield_histogram.png > $(BUILD)/yield/table.rst
+	cp $(BUILD)/yield/table.rst doc/yield_table.rst
 
 clean:
 	rm -rf $(BUILD)
