@@ -194,15 +194,17 @@ def loop_gain(frequency, p, source=load_impedance):
 
 
 def crossover(p, source=load_impedance, low=1.0, high=1e10):
-    """Frequency where the loop gain falls through 1, by bisection in log frequency."""
-    def excess(frequency):
-        return abs(complex(loop_gain(np.array([frequency]), p, source)[0])) - 1
-
-    if excess(low) <= 0 or excess(high) >= 0:
+    """Highest frequency where the loop gain falls through 1. Above the Cf corner the divider
+    rises as the gain falls, so the loop gain can touch 1 more than once."""
+    frequency = np.logspace(math.log10(low), math.log10(high), 1001)
+    above = np.abs(loop_gain(frequency, p, source)) >= 1
+    if not above[0] or above[-1]:
         raise ModelError("the loop gain does not cross 1 inside the search range")
-    for _ in range(200):
+    index = int(np.nonzero(above)[0][-1])
+    low, high = frequency[index], frequency[index + 1]
+    for _ in range(100):
         middle = math.sqrt(low * high)
-        if excess(middle) > 0:
+        if abs(complex(loop_gain(np.array([middle]), p, source)[0])) >= 1:
             low = middle
         else:
             high = middle
