@@ -242,3 +242,13 @@ Extra edge in the settling script
    Where the input current reverses, a few samples near zero counted as a plateau of their own,
    so the script found four edges. Plateaus shorter than 1 us are now ignored, and each edge
    starts where the current leaves its plateau, because the output moves from there.
+
+Model
+-----
+
+Fault estimate from the noise gain alone
+   With sw_cal closed in run mode, the op-amp's noise gain grows only by 1 + Ron,sense/Ron,cal,
+   which suggested a model error of about 1.5 to 1.75 dB, too close to the 1.5 dB limit to make
+   a clear catch. The model bench shows 13.9 to 26.0 dB, because the op-amp holds its noise
+   voltage across sw_cal and the current en/Ron,cal through it must come from the electrode.
+   The fault is therefore aimed at model_noise itself.

@@ -1,0 +1,236 @@
+Model of the channel
+====================
+
+The model (model/meason_model.py) describes the channel with a handful of parameters that are
+fitted at each corner from block runs. It covers the input current noise, the offset trim and
+its search, and the effect of the op-amp's finite gain. The long calibration-yield Monte Carlo
+runs on it.
+
+Equations
+---------
+
+Noise. The op-amp's input voltage noise is en² = en_w² (1 + f_c/f), and sw_sense adds
+4kT·Ron,sense to it. With the source impedance Zs (the 10 kOhm load or the Randles electrode)
+and Zf = (Rf + Ron,in) ∥ 1/(s·Cf), the input current noise is
+
+   in²(f) = en²(f)·|1/Zs + 1/Zf|² + 4kT·Re(1/Zf) + 4kT·Re(1/Zs)
+
+integrated from 10 Hz to 100 kHz. The loop gain cancels from every input-referred term.
+
+Offset and trim. A set bit steers its units into the diode side of the mirror, which raises out,
+so the follower's offset at a code is
+
+   Vr(code) = Vos + (code − 32)·LSB·(1 + ε(code)),   Vos = Vsys + Vmm
+
+with LSB positive as the offset bench measures it. ε comes from the mismatch of each bit's units.
+In evaluate the half unit adds Vh (about −LSB/2) and the op-amp integrates, so out − vcm at the
+strobe is (Vr + Vh + vn)·(1 + 2π·GBW·Teval). cmp is high when that exceeds the comparator's
+offset, and a high cmp clears the trial bit, as in rtl/meason_sar.sv. The search runs from bit 5
+to bit 0 and raises sat at code 0 or 63. vn is the op-amp's noise averaged over the 3.5 us
+evaluate window.
+
+Finite gain. Zt = (Rf + Ron,in) / (1 + (1 + (Rf + Ron,in)/Zs)/A0), and the loop's crossover is
+the highest frequency where A(f)·Zs/(Zs + Zf) falls through 1, with a one-pole A(f) from A0 and
+GBW.
+
+Model bench
+-----------
+
+The model bench is a command (scripts/model_bench.py) that runs three decks from bench/model at
+the corner, with signoff's header and cells, so meason_core is the extraction and the other
+blocks are schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - core.sp
+     - meason_core as a follower with meason_bias, .noise from 10 Hz to 1 MHz, then .op at
+       codes 32, 33, 0 and 63 and with the half unit on. An open-loop copy with its own bias,
+       closed at DC only, .ac.
+     - en_w and f_c (least squares on the relative error of en² over 10 Hz to 1 MHz), Vsys, LSB,
+       Vh, A0 (at 1 Hz) and GBW (|A|·f at 100 kHz)
+   * - passives.sp
+     - meason_feedback behind a closed sw_in with out held at vcm, .ac. sw_sense and sw_cal
+       closed at vcm with 1 uA through each, .op. Switch gates from the kit inverters.
+     - Rf + Ron,in (at 100 Hz), Cf (at 1 MHz), Ron,sense
+   * - channel.sp
+     - The channel in run mode as the noise bench builds it (bench/run_mode.inc), with the
+       10 kOhm load, .noise from 10 Hz to 100 kHz
+     - the transistor reference
+
+The bench prints every parameter, both integrated figures, noise_error_db (the row
+model_noise), the spot errors of the density at 100 Hz and 10 kHz, and equation_error_db, the
+largest error over the band when the follower's own spectrum replaces the fitted en. It writes
+both densities to model_noise_density.txt in its run folder. Each deck writes its results with
+wrdata into files that are removed before the run, so a failed analysis leaves no old value,
+and any ngspice error, missing file or failed fit stops the bench with a non-zero exit.
+
+Results
+-------
+
+``signoff sim signoff/meason.toml model --corner tt,ss_cold,ss_hot,ff_hot,fs_hot`` with the
+extracted core gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - fs_hot
+   * - en_w (nV/rtHz)
+     - 8.09
+     - 9.19
+     - 9.39
+     - 7.32
+     - 9.16
+   * - f_c (kHz)
+     - 4.67
+     - 3.40
+     - 3.67
+     - 6.50
+     - 3.97
+   * - Rf + Ron,in (kOhm)
+     - 24.95
+     - 28.04
+     - 28.96
+     - 21.92
+     - 29.12
+   * - Cf (pF)
+     - 2.19
+     - 2.35
+     - 2.40
+     - 1.97
+     - 2.43
+   * - Ron,sense (Ohm)
+     - 234
+     - 845
+     - 603
+     - 141
+     - 505
+   * - A0 (dB)
+     - 75.8
+     - 74.8
+     - 75.2
+     - 76.2
+     - 74.6
+   * - GBW (MHz)
+     - 23.7
+     - 15.0
+     - 18.3
+     - 37.1
+     - 19.4
+   * - Vsys (mV)
+     - -0.069
+     - 0.337
+     - -0.166
+     - -0.612
+     - -0.341
+   * - LSB (mV)
+     - 0.1770
+     - 0.1789
+     - 0.1898
+     - 0.1942
+     - 0.1878
+   * - Half unit (mV)
+     - -0.0863
+     - -0.0879
+     - -0.0922
+     - -0.0933
+     - -0.0906
+   * - Input noise, model (nA rms)
+     - 0.6507
+     - 0.6573
+     - 0.6993
+     - 0.6806
+     - 0.6917
+   * - Input noise, transistors (nA rms)
+     - 0.6458
+     - 0.6479
+     - 0.6926
+     - 0.6782
+     - 0.6868
+   * - noise_error_db (dB)
+     - 0.065
+     - 0.125
+     - 0.085
+     - 0.031
+     - 0.062
+   * - Density error at 100 Hz (dB)
+     - -0.35
+     - -0.24
+     - -0.31
+     - -0.49
+     - -0.35
+   * - Density error at 10 kHz (dB)
+     - 0.23
+     - 0.27
+     - 0.25
+     - 0.23
+     - 0.24
+   * - equation_error_db (dB)
+     - 0.049
+     - 0.049
+     - 0.040
+     - 0.059
+     - 0.061
+
+The model's noise agrees with the transistors within 0.125 dB against the specification's
+1.5 dB. Fed with the follower's own spectrum, the equation follows the channel's density within
+0.06 dB over the band. The follower with its bias therefore holds all the op-amp noise that the
+channel shows, and the 2 pF load, the comparator and the open switches add nothing visible. The
+remaining error is the shape of en. Below about 300 Hz the follower's spectrum falls slightly
+faster than 1/f (en² goes as f^-1.14 from 10 to 100 Hz at tt), and above 100 kHz it rises again,
+so the fitted curve lies 1.8 dB under the transistors at 10 Hz and up to 0.6 dB over them near
+2 kHz.
+
+Planted fault
+-------------
+
+tests/faults/cal_switch_gates_swapped.patch swaps the gate lines of sw_cal in meason_channel, so
+sw_cal stays closed in run mode. The op-amp then holds its noise voltage across sw_cal, and the
+current en/Ron,cal has to come from the electrode, so the equivalent input noise becomes
+en·((1 + Ron,sense/Ron,cal)·|1/Zs + 1/Zf| + 1/Ron,cal). The model's block runs do not use the
+channel's wiring, so the model stays where it was and the transistor reference moves. The
+faulted copy gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - fs_hot
+   * - Input noise, transistors (nA rms)
+     - 8.72
+     - 3.25
+     - 4.45
+     - 13.64
+     - 5.32
+   * - noise_error_db (dB)
+     - 22.5
+     - 13.9
+     - 16.1
+     - 26.0
+     - 17.7
+   * - Density error at 100 Hz (dB)
+     - -26.3
+     - -16.8
+     - -19.4
+     - -30.4
+     - -21.2
+   * - Density error at 10 kHz (dB)
+     - -22.3
+     - -13.7
+     - -15.8
+     - -25.7
+     - -17.4
+
+The row model_noise catches it at every corner, at least 12 dB past its limit.
