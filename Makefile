@@ -107,7 +107,7 @@ YIELD_TEMPS := 0,70
 yield: JOBS = $(YIELD_JOBS)
 yield: all
 	@mkdir -p $(BUILD)/yield
-	@$(call recorded,$(CONFIG) model --corner $(CORNERS) --samples 0,$(BUILD)/yield/model)
+	@$(call recorded,$(CONFIG) model --corner $(CORNERS) --samples $(YIELD_SEEDS),$(BUILD)/yield/model)
 	@$(call recorded,$(CONFIG) offset --corner $(CORNERS) --samples $(YIELD_SEEDS),$(BUILD)/yield/offset)
 	@$(call recorded,$(CONFIG) offset --corner $(CORNERS) --samples $(YIELD_SEEDS) --at temp=$(YIELD_TEMPS),$(BUILD)/yield/drift)
 	@$(call recorded,$(CONFIG) comp --corner $(CORNERS) --samples $(YIELD_SEEDS),$(BUILD)/yield/comp)

@@ -19,7 +19,8 @@ DECKS = ("core", "passives", "channel")
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa")
 OUTPUTS = {
-    "core": ("model_code32.txt", "model_code33.txt", "model_code0.txt", "model_code63.txt",
+    "core": ("model_code32.txt", "model_code33.txt", "model_code31.txt", "model_code0.txt",
+             "model_code63.txt",
              "model_half.txt", "model_openloop.txt", "model_follower_noise.txt"),
     "passives": ("model_switches.txt", "model_feedback.txt"),
     "channel": ("model_channel_noise.txt", "model_channel_total.txt"),
@@ -141,6 +142,7 @@ def fit_parameters(folder, temperature):
     """Every model parameter from the block runs of this corner."""
     code32 = follower_offset(folder, "model_code32.txt")
     code33 = follower_offset(folder, "model_code33.txt")
+    code31 = follower_offset(folder, "model_code31.txt")
     code0 = follower_offset(folder, "model_code0.txt")
     code63 = follower_offset(folder, "model_code63.txt")
     half = follower_offset(folder, "model_half.txt") - code32
@@ -175,6 +177,7 @@ def fit_parameters(folder, temperature):
         "vsys": code32,
         "lsb": (code63 - code0) / 63,
         "step_32_33": code33 - code32,
+        "step_31_32": code32 - code31,
         "half": half,
         "cal_resistance": cal_resistance,
     }
@@ -242,6 +245,7 @@ def printed(figures, results):
         f"gbw_mhz = {figures['gbw'] / 1e6:.5g}",
         f"vsys_mv = {figures['vsys'] * 1e3:.5g}",
         f"lsb_mv = {figures['lsb'] * 1e3:.5g}",
+        f"step_31_32_mv = {figures['step_31_32'] * 1e3:.5g}",
         f"step_32_33_mv = {figures['step_32_33'] * 1e3:.5g}",
         f"half_mv = {figures['half'] * 1e3:.5g}",
         f"crossover_load_mhz = {figures['crossover'] / 1e6:.5g}",

@@ -34,6 +34,7 @@ def block_runs(folder, en_white=8e-9, corner=4e3, resistance=25e3, capacitance=2
     """Files of the block runs, written as ngspice's wrdata writes them, for known parameters."""
     operating_point(folder, "model_code32.txt", VCM + vsys)
     operating_point(folder, "model_code33.txt", VCM + vsys + lsb)
+    operating_point(folder, "model_code31.txt", VCM + vsys - 1.1 * lsb)
     operating_point(folder, "model_code0.txt", VCM + vsys - 32 * lsb)
     operating_point(folder, "model_code63.txt", VCM + vsys + 31 * lsb)
     operating_point(folder, "model_half.txt", VCM + vsys + half)
@@ -83,6 +84,7 @@ def test_parameters_from_the_block_runs(tmp_path):
     assert figures["vsys"] == pytest.approx(-0.1e-3, abs=1e-12)
     assert figures["lsb"] == pytest.approx(0.18e-3, rel=1e-6)
     assert figures["step_32_33"] == pytest.approx(0.18e-3, rel=1e-6)
+    assert figures["step_31_32"] == pytest.approx(0.198e-3, rel=1e-6)
     assert figures["half"] == pytest.approx(-0.09e-3, rel=1e-6)
 
 

@@ -16,11 +16,14 @@ def write_log(folder, name, figures):
 
 
 def corner_runs(root, corner, vsys=0.05, untrimmed=(0.0, 0.0), drift=0.01, comparator=(2.0, 2.0),
-                lsb=0.2, half=-0.1):
+                lsb=0.2, half=-0.1, carry=(0.0, 0.0)):
     """Runs of make yield for one corner, in mV, with a negligible noise in evaluate."""
     write_log(root / "model" / "spec" / "model" / corner, "command.log", {
         "vsys_mv": vsys, "lsb_mv": lsb, "half_mv": half, "gbw_mhz": 20.0,
         "en_white_nv": 1e-6, "flicker_corner_hz": 0.0})
+    for number, error in enumerate(carry, start=1):
+        write_log(root / "model" / "spec" / "model" / f"{corner}_sample_{number}", "command.log",
+                  {"lsb_mv": lsb, "step_31_32_mv": lsb * (1 + error)})
     for number, value in enumerate(untrimmed, start=1):
         write_log(root / "offset" / "spec" / "offset" / f"{corner}_sample_{number}", "run.log",
                   {"untrimmed_mv": value, "lsb_mv": lsb, "half_mv": half})
@@ -65,7 +68,7 @@ def test_known_residual_and_drift(tmp_path):
     assert float(row[9]) == pytest.approx(0.75, abs=1e-3)
     assert float(row[10]) == pytest.approx(0.0)
     inputs = cells(result.stdout, "tt", 0)
-    assert float(inputs[10].split()[0]) == pytest.approx(10.0)
+    assert float(inputs[11].split()[0]) == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("drift", [0.01, -0.01])
@@ -95,11 +98,27 @@ def test_spread_offset_leaves_a_uniform_residual(tmp_path, comparator, point):
     result = run(tmp_path, "tt")
     inputs = cells(result.stdout, "tt", 0)
     assert float(inputs[5]) == pytest.approx(2.0, abs=1e-3)
-    assert float(inputs[8]) == pytest.approx(441, abs=1)
+    assert float(inputs[9]) == pytest.approx(441, abs=1)
     row = cells(result.stdout, "tt", 1)
     assert float(row[3]) == pytest.approx(0.05, rel=0.03)
     assert float(row[4]) == pytest.approx(point, rel=0.004)
     assert float(row[6]) < 0.5
+
+
+def test_unit_sigma_from_the_major_carry(tmp_path):
+    # Carry errors of +-1.26% have a sigma of 1.78%, which is 0.225% a unit over sqrt(63).
+    corner_runs(tmp_path, "tt", carry=(0.0126, -0.0126))
+    inputs = cells(run(tmp_path, "tt").stdout, "tt", 0)
+    assert float(inputs[6]) == pytest.approx(0.0126 * math.sqrt(2) / math.sqrt(63) * 100, abs=0.006)
+
+
+def test_lsb_sigma_from_the_offset_seeds(tmp_path):
+    corner_runs(tmp_path, "tt")
+    for number, lsb in ((1, 0.198), (2, 0.202)):
+        log = tmp_path / "offset" / "spec" / "offset" / f"tt_sample_{number}" / "run.log"
+        log.write_text(log.read_text().replace("lsb_mv = 0.2", f"lsb_mv = {lsb}"))
+    inputs = cells(run(tmp_path, "tt").stdout, "tt", 0)
+    assert float(inputs[7]) == pytest.approx(100 * 0.002 * math.sqrt(2) / 0.2, abs=0.006)
 
 
 def test_corner_order_changes_no_row(tmp_path):

@@ -1,4 +1,4 @@
-Meason model: meason_core as a follower with its bias, at five codes, and open loop
+Meason model: meason_core as a follower with its bias, at six codes, and open loop
 
 .options sparse
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 hb=0
@@ -79,6 +79,18 @@ op
 wrdata model_code33.txt v(out) v(vcm)
 
 alterparam b5=0
+alterparam b4=1
+alterparam b3=1
+alterparam b2=1
+alterparam b1=1
+reset
+op
+wrdata model_code31.txt v(out) v(vcm)
+
+alterparam b4=0
+alterparam b3=0
+alterparam b2=0
+alterparam b1=0
 alterparam b0=0
 reset
 op
