@@ -200,9 +200,11 @@ def histogram(entries, path):
                   label=inputs["corner"], linewidth=1)
     for limit in (-LIMIT, LIMIT):
         axes.axvline(limit, color="black", linestyle="--", linewidth=0.8)
+    axes.set_yscale("log")
+    axes.set_ylim(1e-3, 20)
     axes.set_xlabel("Residual offset after calibration (mV)")
     axes.set_ylabel("Power-ups (% per 10 uV)")
-    axes.legend(fontsize=7, ncol=5, loc="upper center")
+    axes.legend(fontsize=7, ncol=1, loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
