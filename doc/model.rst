@@ -48,10 +48,11 @@ blocks are schematics:
      - Parameters
    * - core.sp
      - meason_core as a follower with meason_bias, .noise from 10 Hz to 1 MHz, then .op at
-       codes 32, 33, 0 and 63 and with the half unit on. An open-loop copy with its own bias,
+       codes 32, 33, 31, 0 and 63 and with the half unit on. An open-loop copy with its own bias,
        closed at DC only, .ac.
-     - en_w and f_c (least squares on the relative error of en² over 10 Hz to 1 MHz), Vsys, LSB,
-       Vh, A0 (at 1 Hz) and GBW (|A|·f at 100 kHz)
+     - en_w and f_c (least squares on the relative error of en² over 10 Hz to 1 MHz), Vsys, LSB
+       (from codes 0 and 63), the steps at codes 32 and 33, Vh, A0 (at 1 Hz) and GBW (|A|·f at
+       100 kHz)
    * - passives.sp
      - meason_feedback behind a closed sw_in with out held at vcm, .ac. sw_sense and sw_cal
        closed at vcm with 1 uA through each, .op. Switch gates from the kit inverters.
@@ -137,6 +138,12 @@ extracted core gives:
      - 0.1898
      - 0.1942
      - 0.1878
+   * - Step from code 31 to 32 (mV)
+     - 0.1764
+     - 0.1780
+     - 0.1892
+     - 0.1937
+     - 0.1874
    * - Half unit (mV)
      - -0.0863
      - -0.0879
@@ -234,3 +241,41 @@ faulted copy gives:
      - -17.4
 
 The row model_noise catches it at every corner, at least 12 dB past its limit.
+
+Calibration yield
+-----------------
+
+``make yield`` draws 10⁵ power-ups a corner through the model's search, with a fixed seed. The
+target first makes its own runs at the five corners: the model bench with 30 mismatch seeds and
+its plain run, and the offset and comparator benches with the same 30 seeds, the offset bench
+also at 0 and 70 C. Each power-up draws:
+
+- Vmm from a normal law with the sigma of the offset bench's untrimmed offset, about Vsys of the
+  model bench's plain run.
+- The current error of each bit, with a sigma of σu/√(2^b) for bit b. σu comes from the model
+  bench's seeds, from the step at the major carry (code 31 to 32), which moves 32 units against
+  31 and so holds √63 unit sigmas.
+- The LSB and the half unit, each with the relative spread of the offset bench's seeds.
+- The comparator's offset, with the mean and sigma of the comparator bench's trip point.
+- The op-amp's noise over each evaluate window (en averaged over 3.5 us), once a bit.
+
+The integrator gain 1 + 2π·GBW·Teval comes from the model bench's GBW. After the search, the
+residual is the follower's offset at the final code with the half unit off. For the drift at a
+fixed code, each seed of the offset bench gives the slope of its mid-scale offset and of its LSB
+between 0 and 70 C. A temperature change ΔT then moves the residual by ΔT·(s + T·λ), with s the
+offset's slope drawn from the seeds' mean and sigma, T the trim term of that power-up and λ the
+LSB's relative slope. The table gives the worse sign of ΔT. Charge injection of the switches
+between calibrate and run, and the comparator's own noise, are not in the model.
+
+.. include:: yield_table.rst
+
+.. image:: yield_histogram.png
+
+No power-up of the 10⁵ at any corner ends above 0.6 mV, and none ends at code 0 or 63. The
+99.99% point of the residual is 0.135 to 0.191 mV, set by half an LSB and the step error at the
+major carry. The comparator's offset of about 5.7 mV sigma, divided by an integrator gain of 332
+to 817, moves the trip point by less than 20 uV. At a fixed code the offset drifts by -7.1 to
+-7.9 uV/K, so a change of 35 K keeps every power-up inside 0.6 mV (0.456 mV at the 99.99%
+point), while a change of 70 K, the whole temperature range, leaves 85 to 96% of them inside it.
+One run of ``make yield`` (YIELD_JOBS = 3) took 40.3 minutes and 120 CPU-minutes on an 8-core
+machine, most of it in the 150 comparator runs.
