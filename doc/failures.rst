@@ -286,3 +286,13 @@ Follower bench with stand-ins
    where the loop bench read 42.2 deg. It now carries the channel's four switches in their reset
    phase, the feedback network, the comparator and the Randles electrode, and agrees with the
    loop bench's follower within 0.03 deg.
+
+Model
+-----
+
+Fault estimate from the noise gain alone
+   With sw_cal closed in run mode, the op-amp's noise gain grows only by 1 + Ron,sense/Ron,cal,
+   which suggested a model error of about 1.5 to 1.75 dB, too close to the 1.5 dB limit to make
+   a clear catch. The model bench shows 13.9 to 26.0 dB, because the op-amp holds its noise
+   voltage across sw_cal and the current en/Ron,cal through it must come from the electrode.
+   The fault is therefore aimed at model_noise itself.
