@@ -145,6 +145,9 @@ curve_file = $(CURVES)/$(1)/spec/$(1)/$(2)/$(3)
 
 curves: all
 	@mkdir -p $(CURVES)
+	$(call curve_run,model,--corner tt$(comma)ss_hot)
+	$(PYTHON) scripts/plot_curves.py noise doc/noise_density.png \
+	  tt=$(call curve_file,model,tt,model_noise_density.txt) ss_hot=$(call curve_file,model,ss_hot,model_noise_density.txt)
 	$(call curve_run,loop,--corner tt$(comma)ff_hot)
 	$(PYTHON) scripts/plot_curves.py loop doc/loop_gain.png \
 	  tt=$(call curve_file,loop,tt,loop_gain.txt) ff_hot=$(call curve_file,loop,ff_hot,loop_gain.txt)

@@ -107,7 +107,9 @@ severity, the fix, and the run that covers it with its result.
        ss_hot, 70.6 at ff_hot). sw_fol measures 854 Ohm at ss_cold (tgate bench). The
        follower settles a 10 mV step to 1% in 0.20 us (follower bench at ss_cold, which puts a 1 kOhm
        resistor in place of sw_fol and gives 68.6 deg there), well within
-       the three clocks, and the chain's final codes match the code sweep (D).
+       the three clocks, and the chain's final codes match the code sweep (D). With the core
+       drawn, sw_fol is three times wider (281 Ohm at ss_cold) and the follower bench carries
+       the channel's own switches (see the follower margin under V to Z).
    * - J
      - The bias bench carried about 2 reference gates on vbp while the channel hangs about 23
        and the trim DAC, so a slewing start-up could be far slower in the channel.

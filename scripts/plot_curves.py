@@ -72,12 +72,12 @@ def plot_codes(curves, axes):
 def plot_noise(curves, axes):
     (density,) = axes
     for label, path in curves:
-        columns = read_columns(path, ("frequency", "transistors", "model"), "noise density", min_rows=10)
+        columns = read_columns(path, ("frequency", "in_transistor", "in_model"), "noise density", min_rows=10)
         frequency = columns["frequency"]
-        if np.any(columns["transistors"] <= 0) or np.any(columns["model"] <= 0):
+        if np.any(columns["in_transistor"] <= 0) or np.any(columns["in_model"] <= 0):
             raise WrdataError(f"{path}: a density is not positive")
-        line = density.loglog(frequency, columns["transistors"] * 1e12, label=f"transistors, {label}")
-        density.loglog(frequency, columns["model"] * 1e12, "--", color=line[0].get_color(),
+        line = density.loglog(frequency, columns["in_transistor"] * 1e12, label=f"transistors, {label}")
+        density.loglog(frequency, columns["in_model"] * 1e12, "--", color=line[0].get_color(),
                        label=f"model, {label}")
     density.set_xlabel("frequency (Hz)")
     density.set_ylabel("input current noise (pA/rtHz)")

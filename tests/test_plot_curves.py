@@ -30,7 +30,7 @@ def test_every_kind_plots(tmp_path):
     time = np.linspace(0, 65e-6, 40)
     write_columns(tmp_path / "step.txt", ["time", "v(out)", "v(elec)", "v(vcm)", "@iin[current]"],
                   [time, 0.9 + 0 * time, 0.9 + 0 * time, 0.9 + 0 * time, 0 * time])
-    write_columns(tmp_path / "noise.txt", ["frequency", "transistors", "model"],
+    write_columns(tmp_path / "noise.txt", ["frequency", "in_transistor", "in_model"],
                   [frequency, 1e-12 + 0 * frequency, 1.1e-12 + 0 * frequency])
     write_codes(tmp_path / "codes.txt")
     for kind, source in (("loop", "loop.txt"), ("step", "step.txt"), ("overrange", "step.txt"),
@@ -55,7 +55,7 @@ def test_short_code_sweep_fails(tmp_path):
 
 def test_negative_density_fails(tmp_path):
     frequency = np.logspace(1, 5, 30)
-    write_columns(tmp_path / "noise.txt", ["frequency", "transistors", "model"],
+    write_columns(tmp_path / "noise.txt", ["frequency", "in_transistor", "in_model"],
                   [frequency, -1e-12 + 0 * frequency, 1e-12 + 0 * frequency])
     result = run("noise", tmp_path / "noise.png", f"tt={tmp_path / 'noise.txt'}")
     assert result.returncode == 1
