@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from runlogs import RunError, read_figures, sample_folders
+from runlogs import RunError, list_table, read_figures, sample_folders
 
 OFFSET_FIGURES = ("untrimmed_mv", "code0_mv", "code63_mv", "lsb_mv")
 CHAIN_FIGURES = ("offset_mv", "code", "t_ready_us", "sat")
@@ -46,14 +46,6 @@ def chain_stats(bench_folder, corner):
 
 def largest_lsb(stats):
     return max(stats, key=lambda entry: entry["lsb"])["corner"]
-
-
-def list_table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        out.append(f"   * - {row[0]}")
-        out.extend(f"     - {cell}" for cell in row[1:])
-    return out + [""]
 
 
 def render(offset, chain, seed):

@@ -4,24 +4,13 @@ import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_columns
+from wrdata import WrdataError, read_wave
 
 WAVE_FILE = "overrange_wave.txt"
 OUT_BAND = 5e-3        # V, 1% of the 0.5 V that 20 uA gives across 25 kOhm
 ELEC_BAND = 0.6e-3     # V, the specification's offset limit
 TAIL = 5e-6            # s averaged at the end of the record for the settled values
 QUIET = 0.01           # share of the peak current below which the input counts as off
-
-
-def read_wave(path):
-    columns = read_columns(path, ("time", "v(out)", "v(elec)", "v(vcm)"), "waveform", min_rows=10)
-    current = [name for name in columns if name.endswith("[current]")]
-    if len(current) != 1:
-        raise WrdataError(f"{path}: expected one input current column, found {current}")
-    columns["input"] = columns[current[0]]
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise WrdataError(f"{path}: time does not increase")
-    return columns
 
 
 def last_outside(time, signal, final, band, start):
@@ -65,7 +54,7 @@ def recovery(columns):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = recovery(read_wave(os.path.join(folder, WAVE_FILE)))
+        figures = recovery(read_wave(os.path.join(folder, WAVE_FILE), "waveform"))
     except WrdataError as error:
         print(f"overrange_post: {error}", file=sys.stderr)
         return 1

@@ -11,12 +11,14 @@ class RunError(Exception):
     pass
 
 
-def read_figures(folder, required=()):
-    """Every 'name = number' line of a run's logs; a figure line that is not a number fails."""
-    if not os.path.isfile(os.path.join(folder, "run.log")):
-        raise RunError(f"no run.log in {folder}")
+def read_figures(folder, required=(), logs=LOG_FILES):
+    """Every 'name = number' line of a run's logs; a figure line that is not a number fails.
+
+    The first log must exist. A deck's run writes run.log, a command bench's command.log."""
+    if not os.path.isfile(os.path.join(folder, logs[0])):
+        raise RunError(f"no {logs[0]} in {folder}")
     figures = {}
-    for name in LOG_FILES:
+    for name in logs:
         path = os.path.join(folder, name)
         if not os.path.isfile(path):
             continue
@@ -50,3 +52,12 @@ def sample_folders(bench_folder, corner):
     if not found:
         raise RunError(f"no samples of {corner} in {bench_folder}")
     return [path for _, path in sorted(found)]
+
+
+def list_table(header, rows):
+    """reStructuredText list-table lines, header row first."""
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        out.append(f"   * - {row[0]}")
+        out.extend(f"     - {cell}" for cell in row[1:])
+    return out + [""]

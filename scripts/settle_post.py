@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_columns
+from wrdata import WrdataError, read_wave
 
 WAVE_FILE = "step_wave.txt"
 BAND = 0.01            # of the output step for one current level
@@ -13,17 +13,6 @@ MIN_PLATEAU = 1e-6     # s
 START = 0.05           # of the level, where an edge begins
 
 WaveError = WrdataError
-
-
-def read_wave(path):
-    columns = read_columns(path, ("time", "v(out)", "v(elec)", "v(vcm)"), "waveform", min_rows=10)
-    current = [name for name in columns if name.endswith("[current]")]
-    if len(current) != 1:
-        raise WaveError(f"{path}: expected one input current column, found {current}")
-    columns["input"] = columns[current[0]]
-    if np.any(np.diff(columns["time"]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
-    return columns
 
 
 def find_edges(time, current):
@@ -94,7 +83,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         settles, transimpedance, excursion, plateau_errors = settle_times(
-            read_wave(os.path.join(folder, WAVE_FILE)))
+            read_wave(os.path.join(folder, WAVE_FILE), "waveform"))
     except WaveError as error:
         print(f"settle_post: {error}", file=sys.stderr)
         return 1

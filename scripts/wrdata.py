@@ -33,3 +33,15 @@ def read_columns(path, required, what, min_rows=1):
         if name not in columns:
             raise WrdataError(f"{path}: no column {name}")
     return columns
+
+
+def read_wave(path, name):
+    """A channel transient: time, v(out), v(elec), v(vcm) and one input current column."""
+    columns = read_columns(path, ("time", "v(out)", "v(elec)", "v(vcm)"), name, min_rows=10)
+    current = [column for column in columns if column.endswith("[current]")]
+    if len(current) != 1:
+        raise WrdataError(f"{path}: expected one input current column, found {current}")
+    columns["input"] = columns[current[0]]
+    if np.any(np.diff(columns["time"]) < 0):
+        raise WrdataError(f"{path}: time runs backwards")
+    return columns

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import meason_model as model  # noqa: E402
-from runlogs import FIGURE_LINE, RunError, read_figures, sample_folders  # noqa: E402
+from runlogs import RunError, list_table, read_figures, sample_folders  # noqa: E402
 
 MODEL_FIGURES = ("vsys_mv", "lsb_mv", "half_mv", "gbw_mhz", "en_white_nv", "flicker_corner_hz")
 OFFSET_FIGURES = ("untrimmed_mv", "lsb_mv", "half_mv")
@@ -26,26 +26,7 @@ SWINGS = (35.0, 70.0)    # K
 
 def command_figures(folder, required):
     """Figures that a command bench printed into its command.log."""
-    path = os.path.join(folder, "command.log")
-    if not os.path.isfile(path):
-        raise RunError(f"no command.log in {folder}")
-    figures = {}
-    with open(path, errors="replace") as handle:
-        for number, line in enumerate(handle, start=1):
-            match = FIGURE_LINE.match(line)
-            if not match:
-                continue
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{path}:{number}: not a number: {line.strip()}") from None
-            if not math.isfinite(value):
-                raise RunError(f"{path}:{number}: not a finite number: {line.strip()}")
-            figures[match.group(1)] = value
-    missing = [name for name in required if name not in figures]
-    if missing:
-        raise RunError(f"{folder}: no figure {', '.join(missing)}")
-    return figures
+    return read_figures(folder, required, logs=("command.log",))
 
 
 def seeds(bench_folder, corner, names, reader=read_figures):
@@ -151,14 +132,6 @@ def statistics(inputs, draws, seed):
                 worst = entry
         result[f"after_{swing:g}"] = worst
     return result
-
-
-def list_table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        out.append(f"   * - {row[0]}")
-        out.extend(f"     - {cell}" for cell in row[1:])
-    return out + [""]
 
 
 def render(entries, draws, seed, command):

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from scripthelp import table_cells  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "montecarlo_table.py"
 
@@ -26,23 +28,11 @@ def run(*arguments):
                           capture_output=True, text=True)
 
 
-def cells(stdout, first, occurrence=0):
-    """Cells of the table row whose first cell is first."""
-    lines = stdout.splitlines()
-    start = [index for index, line in enumerate(lines) if line == f"   * - {first}"][occurrence]
-    row = [first]
-    for line in lines[start + 1:]:
-        if not line.startswith("     - "):
-            break
-        row.append(line[7:])
-    return row
-
-
 def test_known_statistics(tmp_path):
     offset_runs(tmp_path, "tt", [1.0, -3.0, 2.0], [-5.0, -6.0, -4.0], [6.0, 4.5, 7.0])
     result = run(tmp_path, "--corners", "tt")
     assert result.returncode == 0, result.stderr
-    row = cells(result.stdout, "tt")
+    row = table_cells(result.stdout, "tt")
     assert row[1] == "3"
     assert float(row[2]) == pytest.approx(0.0, abs=1e-3)
     assert float(row[3]) == pytest.approx(7 ** 0.5, rel=1e-3)
@@ -57,7 +47,7 @@ def test_worst_and_room_in_either_order(tmp_path, order):
     code0 = [[-3.0, -7.0, -5.0][index] for index in order]
     code63 = [[8.0, 3.5, 6.0][index] for index in order]
     offset_runs(tmp_path, "ss_cold", untrimmed, code0, code63)
-    row = cells(run(tmp_path, "--corners", "ss_cold").stdout, "ss_cold")
+    row = table_cells(run(tmp_path, "--corners", "ss_cold").stdout, "ss_cold")
     assert float(row[4]) == pytest.approx(-2.5)
     assert float(row[5]) == pytest.approx(3.0)
     assert float(row[6]) == pytest.approx(3.5)
@@ -78,7 +68,7 @@ def test_chain_seeds(tmp_path):
                      {"offset_mv": offset, "code": code, "t_ready_us": 79.5 + index, "sat": 0})
     result = run(tmp_path / "offset", "--corners", "tt", "--chain", tmp_path / "chain", "--seed", "2")
     assert result.returncode == 0, result.stderr
-    row = cells(result.stdout, "tt", occurrence=1)
+    row = table_cells(result.stdout, "tt", occurrence=1)
     assert row[1] == "--seed 2"
     assert float(row[3]) == pytest.approx(0.12)
     assert row[4] == "30 to 36"

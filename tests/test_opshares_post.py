@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import opshares_post  # noqa: E402
+
+from scripthelp import figures, run_post  # noqa: E402
 
 GAIN = 1.25
 PAIR = "onoise.m.xcore.xop.xm1.msky130_fd_pr__pfet_01v8_lvt"
@@ -41,15 +42,7 @@ def write(path, columns):
 
 
 def run(folder):
-    return subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "opshares_post.py")],
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True, text=True)
-
-
-def figures(stdout):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in stdout.splitlines())}
+    return run_post("opshares_post.py", folder)
 
 
 def test_groups_and_gain(tmp_path):

@@ -1,12 +1,9 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from scripthelp import figures, run_post, write_rows as write
 
 VCM = 0.9
 LEVEL = 40e-6
@@ -37,23 +34,8 @@ def overload(end=END, input_off=STOP, tau_out=TAU_OUT):
     return names, np.column_stack([time, out, elec, np.full_like(time, VCM), current])
 
 
-def write(path, names, data):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
 def run(folder):
-    return subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "overrange_post.py")],
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True, text=True)
-
-
-def figures(stdout):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in stdout.splitlines())}
+    return run_post("overrange_post.py", folder)
 
 
 def test_known_recovery(tmp_path):

@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import settle_post  # noqa: E402
+
+from scripthelp import figures, run_post, write_rows as write  # noqa: E402
 
 LEVEL = 20e-6
 ZT = 25e3
@@ -43,23 +44,8 @@ def biphasic(taus, header=None, elec_error=(1e-3, -1e-3), offset=0.0):
     return names, np.column_stack([time, out, elec, np.full_like(time, VCM), current])
 
 
-def write(path, names, data):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
 def run(folder):
-    return subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "settle_post.py")],
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True, text=True)
-
-
-def figures(stdout):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in stdout.splitlines())}
+    return run_post("settle_post.py", folder)
 
 
 def test_known_time_constants(tmp_path):

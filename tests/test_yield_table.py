@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from scripthelp import table_cells  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "yield_table.py"
 
@@ -41,24 +43,12 @@ def run(root, corners, *extra):
                           capture_output=True, text=True)
 
 
-def cells(stdout, first, table):
-    """Cells of the row that starts with first in the table'th table (0 inputs, 1 results)."""
-    lines = stdout.splitlines()
-    start = [index for index, line in enumerate(lines) if line == f"   * - {first}"][table]
-    row = [first]
-    for line in lines[start + 1:]:
-        if not line.startswith("     - "):
-            break
-        row.append(line[7:])
-    return row
-
-
 def test_known_residual_and_drift(tmp_path):
     # Every power-up ends at code 32 with 0.05 mV, which 10 uV/K takes to 0.40 and 0.75 mV.
     corner_runs(tmp_path, "tt")
     result = run(tmp_path, "tt")
     assert result.returncode == 0, result.stderr
-    row = cells(result.stdout, "tt", 1)
+    row = table_cells(result.stdout, "tt", 1)
     assert float(row[2]) == pytest.approx(100.0)
     assert float(row[3]) == pytest.approx(0.05, abs=1e-4)
     assert float(row[5]) == pytest.approx(0.05, abs=1e-4)
@@ -67,14 +57,14 @@ def test_known_residual_and_drift(tmp_path):
     assert float(row[8]) == pytest.approx(100.0)
     assert float(row[9]) == pytest.approx(0.75, abs=1e-3)
     assert float(row[10]) == pytest.approx(0.0)
-    inputs = cells(result.stdout, "tt", 0)
+    inputs = table_cells(result.stdout, "tt", 0)
     assert float(inputs[11].split()[0]) == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("drift", [0.01, -0.01])
 def test_worse_direction_of_the_swing_either_way(tmp_path, drift):
     corner_runs(tmp_path, "tt", drift=drift)
-    row = cells(run(tmp_path, "tt").stdout, "tt", 1)
+    row = table_cells(run(tmp_path, "tt").stdout, "tt", 1)
     assert float(row[7]) == pytest.approx(0.40, abs=1e-3)
     assert float(row[9]) == pytest.approx(0.75, abs=1e-3)
 
@@ -82,7 +72,7 @@ def test_worse_direction_of_the_swing_either_way(tmp_path, drift):
 def test_offset_past_the_range_ends_at_a_rail(tmp_path):
     # -7 mV needs 35 codes up, so code 63 leaves -7 + 31 * 0.2 = -0.8 mV.
     corner_runs(tmp_path, "ss_cold", vsys=-7.0)
-    row = cells(run(tmp_path, "ss_cold").stdout, "ss_cold", 1)
+    row = table_cells(run(tmp_path, "ss_cold").stdout, "ss_cold", 1)
     assert float(row[2]) == pytest.approx(0.0)
     assert float(row[3]) == pytest.approx(0.8, abs=1e-4)
     assert float(row[6]) == pytest.approx(100.0)
@@ -96,10 +86,10 @@ def test_spread_offset_leaves_a_uniform_residual(tmp_path, comparator, point):
     corner_runs(tmp_path, "tt", vsys=0.0, untrimmed=(-math.sqrt(2), math.sqrt(2)),
                 comparator=(comparator, comparator))
     result = run(tmp_path, "tt")
-    inputs = cells(result.stdout, "tt", 0)
+    inputs = table_cells(result.stdout, "tt", 0)
     assert float(inputs[5]) == pytest.approx(2.0, abs=1e-3)
     assert float(inputs[9]) == pytest.approx(441, abs=1)
-    row = cells(result.stdout, "tt", 1)
+    row = table_cells(result.stdout, "tt", 1)
     assert float(row[3]) == pytest.approx(0.05, rel=0.03)
     assert float(row[4]) == pytest.approx(point, rel=0.004)
     assert float(row[6]) < 0.5
@@ -108,7 +98,7 @@ def test_spread_offset_leaves_a_uniform_residual(tmp_path, comparator, point):
 def test_unit_sigma_from_the_major_carry(tmp_path):
     # Carry errors of +-1.26% have a sigma of 1.78%, which is 0.225% a unit over sqrt(63).
     corner_runs(tmp_path, "tt", carry=(0.0126, -0.0126))
-    inputs = cells(run(tmp_path, "tt").stdout, "tt", 0)
+    inputs = table_cells(run(tmp_path, "tt").stdout, "tt", 0)
     assert float(inputs[6]) == pytest.approx(0.0126 * math.sqrt(2) / math.sqrt(63) * 100, abs=0.006)
 
 
@@ -117,7 +107,7 @@ def test_lsb_sigma_from_the_offset_seeds(tmp_path):
     for number, lsb in ((1, 0.198), (2, 0.202)):
         log = tmp_path / "offset" / "spec" / "offset" / f"tt_sample_{number}" / "run.log"
         log.write_text(log.read_text().replace("lsb_mv = 0.2", f"lsb_mv = {lsb}"))
-    inputs = cells(run(tmp_path, "tt").stdout, "tt", 0)
+    inputs = table_cells(run(tmp_path, "tt").stdout, "tt", 0)
     assert float(inputs[7]) == pytest.approx(100 * 0.002 * math.sqrt(2) / 0.2, abs=0.006)
 
 
@@ -127,7 +117,7 @@ def test_corner_order_changes_no_row(tmp_path):
     first = run(tmp_path, "tt,ss_hot").stdout
     second = run(tmp_path, "ss_hot,tt").stdout
     for corner in ("tt", "ss_hot"):
-        assert cells(first, corner, 1) == cells(second, corner, 1)
+        assert table_cells(first, corner, 1) == table_cells(second, corner, 1)
 
 
 def test_histogram_is_written(tmp_path):

@@ -100,18 +100,23 @@ current edges.
 
 ![meason_core layout](doc/meason_core_layout.png)
 
-meason_core (op-amp and trim DAC), 273 × 142 µm, drawn by scripts/layout/meason_core.tcl in
-Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 235 MOS,
-three MIM units and one resistor.
+meason_core (op-amp and trim DAC), 273 × 137 µm, drawn by scripts/layout/meason_core.tcl in
+Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as CORE_DEVICES.
 
 - The input pair (40 fingers of 25 µm a side) stands in two rows, each ABBA five times and
-  mirrored in the other, with a dummy at each end tied to the tail.
+  mirrored in the other, with a dummy at each end whose gate is tied to vdd.
 - The mirror load (three L = 8 µm devices a side, in series) is one interdigitated row on the
-  pair's axis, with dummies tied to da and db.
+  pair's axis, with dummies whose gates are tied to vss.
 - The trim DAC is two rows of 35 columns under shared gate bands on vbp, with bits 5 to 1
   centred between the rows and five dummy units. The map is in spice/meason_trimdac.spice.
 - The tail and output sources share a row on vbp. The second stage, Rz and the three Miller
   MIM units sit beside the pair, and a substrate guard ring surrounds the core.
+
+![meason_sar layout](doc/meason_sar_layout.png)
+
+meason_sar (the search logic) goes through the kit's stock OpenROAD flow on sky130hd
+(scripts/flow/run_flow.sh with its config.mk and SDC, `make flow`, into build/flow) and is
+pictured by `make flow-png`. SAR_TEXT
 
 ## Pins
 
@@ -149,31 +154,40 @@ The project needs these tools on the PATH:
   OPEN means every failure is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim and its Icarus interface (ivlng), Icarus Verilog 13.
 - Magic 8.3 (the layout script, and signoff's extraction and DRC), netgen (signoff's LVS) and
-  KLayout (signoff's DRC, and the layout picture through $PYTHON_EXE's klayout module).
+  KLayout (signoff's DRC, and the layout pictures through $PYTHON_EXE's klayout module).
+- Yosys with read_slang (the logic bench's gate-level netlist), and OpenROAD with its
+  flow scripts in $FLOW_HOME and OpenSTA (the search logic's layout and timing).
 - The SKY130 PDK under $PDK_ROOT (sky130A, sky130_fd_pr and sky130_fd_sc_hd).
 - Python 3. `make test` installs the pinned numpy, matplotlib and pytest of requirements.txt.
+  The model and its bench use numpy alone, so scipy is not needed.
 
 ## Running
 
-The main job builds the search logic and the drawn core, then runs the whole channel at the
-typical corner (supply ramp, bias start-up, calibration in d_cosim, then the ±20 µA pulses),
-printing its figures (`SAMPLES=10` adds the ten mismatch seeds):
+The main job builds the search logic (for d_cosim and through the OpenROAD flow) and the drawn
+core, then runs the whole channel at the typical corner (supply ramp, bias start-up,
+calibration in d_cosim, then the ±20 µA pulses), printing its figures (`SAMPLES=10` adds the ten
+mismatch seeds):
 
     make chain
 
-The tests (measurement scripts, the shares script and the search logic's restart case):
+The tests (measurement scripts, the model, the table scripts and the search logic's restart
+case):
 
     make test
 
-The chain deck takes 44 s of CPU a run at tt with the extracted core (ngspice alone on an idle
-core, timed with /usr/bin/time), and 25 s with the core's schematic. `make bench BENCH=step
-CORNER=ss_hot` runs one bench at one corner, `make blocks` runs the block benches at tt, and
-`make signoff` runs the channel's sign-off. `make crossings` and `make montecarlo` run the
-crossings and mismatch records of doc/corners.rst (about 4 minutes each on 8 cores).
+RUN_TIMES `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner, `make blocks` runs
+the block benches at tt, and `make signoff` runs the channel's sign-off. Records outside CI:
+
+| target | what it runs | result |
+|---|---|---|
+| `make crossings` | each block's shortest bench at seven crossings | doc/crossings_table.rst |
+| `make montecarlo` | 100 offset seeds at each corner, 10 chain seeds on another draw | doc/montecarlo_table.rst |
+| `make yield` | 30 seeds of the model, offset and comparator benches at each corner, then 10⁵ power-ups a corner through the model | doc/yield_table.rst, doc/yield_histogram.png |
+| `make curves` | the benches behind the datasheet's curves | doc/*.png |
+| `make plot` | the chain at tt | doc/chain_tt.png |
+
 `.ci/run` builds everything, runs the tests and both sign-offs from a clean clone, and prints
-its own CPU time at the end. One run in a clean clone with CI=true and an empty HOME took 39.7
-CPU-minutes (2,349 s user and 32 s system) and 5.6 minutes on 8 cores. Almost all of it is
-`signoff run signoff/meason.toml`, which took 38.8 CPU-minutes in a separate run.
+its own CPU and wall time at the end. CI_TIMES
 
 ## Files
 
@@ -181,8 +195,9 @@ CPU-minutes (2,349 s user and 32 s system) and 5.6 minutes on 8 cores. Almost al
 |---|---|
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | meason_sar (search logic) and its d_cosim wrapper |
-| bench/ | ngspice decks, one a bench, and the crossings configuration |
-| scripts/ | measurement scripts run after a bench, the table scripts and the layout script |
+| model/ | the Python model of noise, offset trim, the search and finite gain |
+| bench/ | ngspice decks, one a bench, the model's decks (bench/model), the logic's testbenches (bench/logic) and the crossings configuration |
+| scripts/ | measurement scripts run after a bench, the model, logic and flow benches, the table and plot scripts, the layout script and the flow (scripts/flow) |
 | tests/ | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | sign-off configurations, the locked limits and the open items |
-| doc/ | design review findings, design failures, corners and mismatch, plots |
+| doc/ | datasheet, model, design review findings, design failures, corners and mismatch, calibration yield, plots |
