@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any circuit was drawn (findings A to J), and again
-after the first cut and before the core was drawn (findings K to U). Each finding was fixed in
+The plan of the channel was reviewed before any circuit was drawn (findings A to J), again
+after the first cut and before the core was drawn (findings K to U), and once more with the
+core drawn and the plan for the model, logic and flow in hand (findings V to Z). Each finding was fixed in
 the plan, or its fix is marked partial with the reason. The table keeps the failing case, its
 severity, the fix, and the run that covers it with its result.
 
@@ -13,6 +14,8 @@ severity, the fix, and the run that covers it with its result.
   capacitance only, and the other blocks are simulated from their schematics with estimated wire
   loads. signoff labels such a row "met on the schematic", because the bench holds schematic
   cells besides the extracted core.
+- Results of V to Z come from the runs named in each row, on the sources of this revision, with
+  the core extracted as above.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +218,50 @@ severity, the fix, and the run that covers it with its result.
        so LVS drops them, and the DAC's dummies are in the schematic. Cc is three MIM units of
        23.5 um, the same in the schematic.
      - LVS of meason_core: match, with zero DRC errors in KLayout's deck and Magic's rules.
+   * - V
+     - rtl/meason_sar.sv cleared its reset synchroniser on two asynchronous edges (rst_n and en)
+       in one process, which Icarus accepts but Yosys and read_slang reject, so no netlist could
+       be made.
+     - high
+     - rst_n and en are combined by an AND ahead of the synchroniser, its only asynchronous
+       clear. en low still clears run, ready and eval at once.
+     - The flow bench: synthesis through read_slang, place and route with no violation. The
+       chain at tt (plain run, extracted core) gives ready at 79.549 us, code 32 and 0.069 mV
+       both before and after the change. The logic bench's six en cases pass.
+   * - W
+     - The extracted chain holds most of CI's time, and a time given without its machine says
+       little, because machines here differ by about three times.
+     - medium
+     - Every time in the docs names its machine's core count or is a ratio of one run. The model
+       bench stays under one CPU-minute a corner, the logic bench under one, the flow under ten.
+       .ci/run prints its CPU and wall time.
+     - W_RESULT
+   * - X
+     - The integrated noise alone passes a model with no flicker term, a wrong noise gain or a
+       doubled en², all within 1.5 dB. The planned model fault (sw_cal closed in run mode) was
+       estimated at 1.5 to 1.75 dB, a thin catch.
+     - medium
+     - The model bench also prints the density's spot errors at 100 Hz and 10 kHz, and the
+       model's noise equation has tests with known answers (white only, flicker only, and
+       |1/Zs + 1/Zf|² against a resistor pair worked by hand). The fault is aimed at
+       model_noise, because it reads far above the estimate.
+     - X_RESULT
+   * - Y
+     - The stock flow repairs hold to a margin of zero without the 5% derate, and "setup and
+       hold" leaves out removal, which the combined reset makes a tight minimum check.
+     - medium
+     - set_timing_derate (late 1.05, early 0.95) in the SDC that the flow reads,
+       HOLD_SLACK_MARGIN = 0.05 ns, CORNERS = slow fast, and slack printed as the worst of setup,
+       hold, recovery and removal at each corner alone, on the one parasitic file of sky130hd's
+       RC rules (rcx_patterns.rules).
+     - Y_RESULT
+   * - Z
+     - strobe stays high half a clock after eval falls, so a check that strobe comes only inside
+       evaluate fails against the RTL as written.
+     - low
+     - The logic bench checks the window as built. The SR latch holds cmp, so the circuit needs
+       no change.
+     - logic bench: on every strobe, it rises at a falling clock edge with eval high, 3.5 clocks
+       after eval rose, eval falls at the next rising edge, and strobe falls one clock after it
+       rose. Six strobes a search, none with cal_en low or en low. failures = 0 (LOGIC_CHECKS
+       checks).

@@ -162,15 +162,40 @@ def render(rows, values, run):
     return "\n".join(lines) + "\n"
 
 
+def markdown_with_netlist(rows, path):
+    """signoff's spec/table.md with a column that names each row's netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no table file {path}")
+    by_text = {spec.get("about", name): spec for name, spec in rows.items()}
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row |") or not lines[1].startswith("|---"):
+        raise TableError(f"{path}: not a signoff table")
+    out = [lines[0] + " Netlist |", lines[1] + "---|"]
+    for number, line in enumerate(lines[2:], start=3):
+        cells = line.split("|")
+        if len(cells) < 3 or cells[1].strip() not in by_text:
+            raise TableError(f"{path}:{number}: no row of the specification reads '{line[:60]}'")
+        bench = by_text[cells[1].strip()]["figure"].split(".")[0]
+        if bench not in SOURCES:
+            raise TableError(f"{path}:{number}: no netlist known for bench {bench}")
+        out.append(f"{line} {SOURCES[bench]} |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--markdown", help="write signoff's spec/table.md with a netlist column instead")
     parser.add_argument("--config", action="append", required=True,
                         help="limits or configuration file with [[spec]] rows, in table order")
     parser.add_argument("--run", required=True, help="the run that wrote the values, for the header")
     args = parser.parse_args(argv)
     try:
-        text = render(load_rows(args.config), load_values(args.values), args.run)
+        if args.markdown:
+            text = markdown_with_netlist(load_rows(args.config), args.markdown)
+        else:
+            text = render(load_rows(args.config), load_values(args.values), args.run)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

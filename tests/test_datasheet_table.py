@@ -10,10 +10,12 @@ LIMITS = CASES / "datasheet_limits.toml"
 VALUES = CASES / "datasheet_values.csv"
 
 
-def run(values, *configs):
+def run(values, *configs, markdown=None):
     arguments = [sys.executable, str(ROOT / "scripts" / "datasheet_table.py"), str(values), "--run", "a test run"]
     for config in configs or (LIMITS,):
         arguments += ["--config", str(config)]
+    if markdown:
+        arguments += ["--markdown", str(markdown)]
     return subprocess.run(arguments, capture_output=True, text=True)
 
 
@@ -84,3 +86,20 @@ def test_bench_without_a_netlist_fails(tmp_path):
     result = run(VALUES, limits)
     assert result.returncode == 1
     assert "no netlist known for bench hum" in result.stderr
+
+
+def test_markdown_gets_a_netlist_column():
+    result = run(VALUES, markdown=CASES / "datasheet_table.md")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].endswith("| Status | Netlist |")
+    assert lines[2].startswith("| Input-referred current noise |") and lines[2].endswith("| extracted |")
+    assert lines[4].endswith("| routed |")
+
+
+def test_markdown_row_unknown_to_the_specification_fails(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text((CASES / "datasheet_table.md").read_text().replace("Supply rejection", "Hum rejection"))
+    result = run(VALUES, markdown=table)
+    assert result.returncode == 1
+    assert "no row of the specification reads '| Hum rejection" in result.stderr
