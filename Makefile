@@ -60,7 +60,7 @@ $(FLOW_GDS): $(FLOW_SOURCES)
 
 # doc/meason_sar_layout.png from the routed GDS
 flow-png: $(FLOW_GDS)
-	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(FLOW_GDS) doc/meason_sar_layout.png
+	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(FLOW_GDS) doc/meason_sar_layout.png 560
 
 # Main job: power-up, calibration and pulses at one corner
 chain: all

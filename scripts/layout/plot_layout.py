@@ -48,4 +48,4 @@ def main(gds, png, width=1100):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:4]))
