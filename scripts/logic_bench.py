@@ -90,6 +90,7 @@ def main():
     text = simulate([RTL, BENCH / "meason_sar_tb.sv"], "meason_sar_tb", work, "functional")
     failures = parse_checks(text)
     failure_lines(text)
+    print("functional testbench: " + one_match(r"^(checks \d+ failed \d+)$", text, "testbench"))
 
     # GATE-LEVEL NETLIST
     netlist, stat = work / "meason_sar_gates.v", work / "meason_sar_gates.stat"
