@@ -245,7 +245,14 @@ severity, the fix, and the run that covers it with its result.
        model's noise equation has tests with known answers (white only, flicker only, and
        |1/Zs + 1/Zf|² against a resistor pair worked by hand). The fault is aimed at
        model_noise, because it reads far above the estimate.
-     - X_RESULT
+     - model bench at the five corners (``signoff run``): noise_error_db 0.03 to 0.12 dB, spot
+       errors -0.24 to -0.49 dB at 100 Hz and +0.23 to +0.27 dB at 10 kHz, all of the model
+       against the channel's .noise with the extracted core. The fault (sw_cal's gate lines
+       swapped, so it stays closed in run mode) reads 22.5, 13.9, 16.1, 26.0 and 17.7 dB at tt,
+       ss_cold, ss_hot, ff_hot and fs_hot, with spot errors of -16.8 to -30.4 dB at 100 Hz
+       (model bench on a patched copy of this revision). The estimate counted only the noise gain and missed
+       the current en/Ron,cal that the electrode must supply through sw_cal. The faults check
+       catches it on model_noise. tests/test_model.py holds 56 cases: known answers, and missing or garbled parameters.
    * - Y
      - The stock flow repairs hold to a margin of zero without the 5% derate, and "setup and
        hold" leaves out removal, which the combined reset makes a tight minimum check.
@@ -254,7 +261,12 @@ severity, the fix, and the run that covers it with its result.
        HOLD_SLACK_MARGIN = 0.05 ns, CORNERS = slow fast, and slack printed as the worst of setup,
        hold, recovery and removal at each corner alone, on the one parasitic file of sky130hd's
        RC rules (rcx_patterns.rules).
-     - Y_RESULT
+     - flow bench on the routed block, parasitics from OpenRCX with rcx_patterns.rules: at the
+       slow corner (ss_100C_1v60) setup 483.8, hold 0.694, recovery 499.8 and removal
+       0.470 ns, the worst being removal; at the fast corner (ff_n40C_1v95) setup 484.4, hold
+       0.214, recovery 499.9 and removal 0.230 ns, the worst being hold on the synchroniser's
+       second stage. slow_slack_ns = 0.470, fast_slack_ns = 0.214, violations = 0 (DRC
+       markers, antenna nets and unrouted nets).
    * - Z
      - strobe stays high half a clock after eval falls, so a check that strobe comes only inside
        evaluate fails against the RTL as written.
@@ -263,5 +275,5 @@ severity, the fix, and the run that covers it with its result.
        no change.
      - logic bench: on every strobe, it rises at a falling clock edge with eval high, 3.5 clocks
        after eval rose, eval falls at the next rising edge, and strobe falls one clock after it
-       rose. Six strobes a search, none with cal_en low or en low. failures = 0 (LOGIC_CHECKS
+       rose. Six strobes a search, none with cal_en low or en low. failures = 0 (52,790
        checks).
