@@ -277,5 +277,6 @@ major carry. The comparator's offset of about 5.7 mV sigma, divided by an integr
 to 817, moves the trip point by less than 20 uV. At a fixed code the offset drifts by -7.1 to
 -7.9 uV/K, so a change of 35 K keeps every power-up inside 0.6 mV (0.456 mV at the 99.99%
 point), while a change of 70 K, the whole temperature range, leaves 85 to 96% of them inside it.
-One run of ``make yield`` (YIELD_JOBS = 3) took 40.3 minutes and 120 CPU-minutes on an 8-core
-machine, most of it in the 150 comparator runs.
+The table above is from one run of ``make yield`` with YIELD_JOBS = 6, which took 19.8 minutes
+and 116 CPU-minutes (6,799 s user and 144 s system, /usr/bin/time) on an 8-core machine, most
+of it in the 150 comparator runs.

@@ -101,7 +101,7 @@ current edges.
 ![meason_core layout](doc/meason_core_layout.png)
 
 meason_core (op-amp and trim DAC), 273 × 137 µm, drawn by scripts/layout/meason_core.tcl in
-Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as CORE_DEVICES.
+Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 235 MOS, three MIM units and one resistor.
 
 - The input pair (40 fingers of 25 µm a side) stands in two rows, each ABBA five times and
   mirrored in the other, with a dummy at each end whose gate is tied to vdd.
@@ -116,7 +116,7 @@ Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It ext
 
 meason_sar (the search logic) goes through the kit's stock OpenROAD flow on sky130hd
 (scripts/flow/run_flow.sh with its config.mk and SDC, `make flow`, into build/flow) and is
-pictured by `make flow-png`. SAR_TEXT
+pictured by `make flow-png`. The routed block holds 122 cells (1,383 µm², without fill and tap cells) on a 65.9 × 65.9 µm die, with no routing, DRC or antenna violation.
 
 ## Pins
 
