@@ -274,7 +274,7 @@ between calibrate and run, and the comparator's own noise, are not in the model.
 No power-up of the 10⁵ at any corner ends above 0.6 mV, and none ends at code 0 or 63. The
 99.99% point of the residual is 0.135 to 0.191 mV, set by half an LSB and the step error at the
 major carry. The comparator's offset of about 5.7 mV sigma, divided by an integrator gain of 332
-to 817, moves the trip point by less than 20 uV. At a fixed code the offset drifts by -7.1 to
+to 818, moves the trip point by less than 20 uV. At a fixed code the offset drifts by -7.1 to
 -7.9 uV/K, so a change of 35 K keeps every power-up inside 0.6 mV (0.456 mV at the 99.99%
 point), while a change of 70 K, the whole temperature range, leaves 85 to 96% of them inside it.
 The table above is from one run of ``make yield`` with YIELD_JOBS = 6, which took 19.8 minutes
