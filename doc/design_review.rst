@@ -235,7 +235,13 @@ severity, the fix, and the run that covers it with its result.
      - Every time in the docs names its machine's core count or is a ratio of one run. The model
        bench stays under one CPU-minute a corner, the logic bench under one, the flow under ten.
        .ci/run prints its CPU and wall time.
-     - W_RESULT
+     - .ci/run on a clean clone of commit 98928ef with CI=true and an empty HOME, on an 8-core
+       machine: 7.3 minutes of wall time and 42.4 CPU-minutes, of which the channel's spec
+       checks took 295 s of wall time. In that run the model bench took 6.7 to 7.8 s of CPU a
+       corner (its cpu_s figure), the logic bench about 2 s and the flow bench about 3 s; the
+       flow itself took 104 s of CPU and 83 s of wall time at NUM_CORES = 2 on the same machine
+       with other jobs running. The chain's rows keep their meaning (offset at 100 us, both
+       pulse phases), and no run was cut.
    * - X
      - The integrated noise alone passes a model with no flicker term, a wrong noise gain or a
        doubled en², all within 1.5 dB. The planned model fault (sw_cal closed in run mode) was
@@ -243,7 +249,7 @@ severity, the fix, and the run that covers it with its result.
      - medium
      - The model bench also prints the density's spot errors at 100 Hz and 10 kHz, and the
        model's noise equation has tests with known answers (white only, flicker only, and
-       |1/Zs + 1/Zf|² against a resistor pair worked by hand). The fault is aimed at
+       \|1/Zs + 1/Zf\|² against a resistor pair worked by hand). The fault is aimed at
        model_noise, because it reads far above the estimate.
      - model bench at the five corners (``signoff run``): noise_error_db 0.03 to 0.12 dB, spot
        errors -0.24 to -0.49 dB at 100 Hz and +0.23 to +0.27 dB at 10 kHz, all of the model

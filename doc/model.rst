@@ -13,7 +13,7 @@ Noise. The op-amp's input voltage noise is en² = en_w² (1 + f_c/f), and sw_sen
 4kT·Ron,sense to it. With the source impedance Zs (the 10 kOhm load or the Randles electrode)
 and Zf = (Rf + Ron,in) ∥ 1/(s·Cf), the input current noise is
 
-   in²(f) = en²(f)·|1/Zs + 1/Zf|² + 4kT·Re(1/Zf) + 4kT·Re(1/Zs)
+   in²(f) = en²(f)·\|1/Zs + 1/Zf\|² + 4kT·Re(1/Zf) + 4kT·Re(1/Zs)
 
 integrated from 10 Hz to 100 kHz. The loop gain cancels from every input-referred term.
 
@@ -51,7 +51,7 @@ blocks are schematics:
        codes 32, 33, 31, 0 and 63 and with the half unit on. An open-loop copy with its own bias,
        closed at DC only, .ac.
      - en_w and f_c (least squares on the relative error of en² over 10 Hz to 1 MHz), Vsys, LSB
-       (from codes 0 and 63), the steps at codes 32 and 33, Vh, A0 (at 1 Hz) and GBW (|A|·f at
+       (from codes 0 and 63), the steps at codes 32 and 33, Vh, A0 (at 1 Hz) and GBW (\|A\|·f at
        100 kHz)
    * - passives.sp
      - meason_feedback behind a closed sw_in with out held at vcm, .ac. sw_sense and sw_cal
@@ -62,18 +62,19 @@ blocks are schematics:
        10 kOhm load, .noise from 10 Hz to 100 kHz
      - the transistor reference
 
-The bench prints every parameter, both integrated figures, noise_error_db (the row
-model_noise), the spot errors of the density at 100 Hz and 10 kHz, and equation_error_db, the
-largest error over the band when the follower's own spectrum replaces the fitted en. It writes
-both densities to model_noise_density.txt in its run folder. Each deck writes its results with
-wrdata into files that are removed before the run, so a failed analysis leaves no old value,
-and any ngspice error, missing file or failed fit stops the bench with a non-zero exit.
+The bench prints every parameter, both integrated figures, noise_error_db (the row model_noise),
+the spot errors of the density at 100 Hz and 10 kHz, and equation_error_db, the largest error
+over the band when the follower's own spectrum replaces the fitted en. It writes both densities
+to model_noise_density.txt in its run folder. It prints its own CPU time with ngspice's as
+cpu_s, 6.7 to 7.8 s a corner in the run below on an 8-core machine. Each deck writes its results
+with wrdata into files that are removed before the run, so a failed analysis leaves no old
+value, and any ngspice error, missing file or failed fit stops the bench with a non-zero exit.
 
 Results
 -------
 
-``signoff sim signoff/meason.toml model --corner tt,ss_cold,ss_hot,ff_hot,fs_hot`` with the
-extracted core gives:
+The model bench in ``signoff run signoff/meason.toml`` (run by .ci/run on a clean clone of commit
+98928ef), with the extracted core, gives:
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +87,10 @@ extracted core gives:
      - fs_hot
    * - en_w (nV/rtHz)
      - 8.09
-     - 9.19
+     - 9.18
      - 9.39
      - 7.32
-     - 9.16
+     - 9.15
    * - f_c (kHz)
      - 4.67
      - 3.40
@@ -111,7 +112,7 @@ extracted core gives:
    * - Ron,sense (Ohm)
      - 234
      - 845
-     - 603
+     - 602
      - 141
      - 505
    * - A0 (dB)
@@ -145,33 +146,33 @@ extracted core gives:
      - 0.1937
      - 0.1874
    * - Half unit (mV)
-     - -0.0863
+     - -0.0862
      - -0.0879
      - -0.0922
      - -0.0933
      - -0.0906
    * - Input noise, model (nA rms)
-     - 0.6507
-     - 0.6573
+     - 0.6506
+     - 0.6572
      - 0.6993
-     - 0.6806
+     - 0.6805
      - 0.6917
    * - Input noise, transistors (nA rms)
      - 0.6458
      - 0.6479
-     - 0.6926
+     - 0.6925
      - 0.6782
      - 0.6868
    * - noise_error_db (dB)
      - 0.065
-     - 0.125
-     - 0.085
-     - 0.031
+     - 0.124
+     - 0.084
+     - 0.030
      - 0.062
    * - Density error at 100 Hz (dB)
      - -0.35
      - -0.24
-     - -0.31
+     - -0.30
      - -0.49
      - -0.35
    * - Density error at 10 kHz (dB)
@@ -187,7 +188,7 @@ extracted core gives:
      - 0.059
      - 0.061
 
-The model's noise agrees with the transistors within 0.125 dB against the specification's
+The model's noise agrees with the transistors within 0.124 dB against the specification's
 1.5 dB. Fed with the follower's own spectrum, the equation follows the channel's density within
 0.06 dB over the band. The follower with its bias therefore holds all the op-amp noise that the
 channel shows, and the 2 pF load, the comparator and the open switches add nothing visible. The
@@ -202,7 +203,7 @@ Planted fault
 tests/faults/cal_switch_gates_swapped.patch swaps the gate lines of sw_cal in meason_channel, so
 sw_cal stays closed in run mode. The op-amp then holds its noise voltage across sw_cal, and the
 current en/Ron,cal has to come from the electrode, so the equivalent input noise becomes
-en·((1 + Ron,sense/Ron,cal)·|1/Zs + 1/Zf| + 1/Ron,cal). The model's block runs do not use the
+en·((1 + Ron,sense/Ron,cal)·\|1/Zs + 1/Zf\| + 1/Ron,cal). The model's block runs do not use the
 channel's wiring, so the model stays where it was and the transistor reference moves. The
 faulted copy gives:
 

@@ -1,0 +1,282 @@
+Meason return-electrode current monitor
+=======================================
+
+Meason is an analog IP block in SKY130 that measures the current returning through the local
+return electrode of a photovoltaic subretinal stimulator. A transimpedance amplifier holds the
+electrode at a mid-rail virtual ground (vcm) and turns the returned current into a voltage across
+a 25 kOhm res_high_po feedback resistor, so a pixel's charge balance can be checked from out. At
+every power-up the channel trims its own input offset, because any offset left on the electrode
+drives DC into tissue.
+
+Features
+--------
+
+- ±20 µA input range, out = vcm − Zt·I(elec), Zt about 25 kOhm, driving a 2 pF next stage.
+- Input-referred current noise under 1 nA rms from 10 Hz to 100 kHz with a 10 kOhm source.
+- Offset trimmed at power-up by a 6-bit current DAC and a successive-approximation search,
+  residual under 0.6 mV, ready within 100 µs of the supply ramp.
+- The electrode is sensed through a switch that carries no current, so it stays the virtual
+  ground whatever the switch resistance.
+- Loop phase margin over 55° with a Randles electrode (Rs 5 kOhm, Rct 10 MOhm, Cdl 1 nF).
+- 1.62 to 1.98 V supply, 0 to 70 C, about 135 µA at 1.8 V.
+- Op-amp and trim DAC drawn as one core (273 × 137 µm) with a common-centroid input pair. The
+  search logic is hardened in sky130_fd_sc_hd.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - vcm
+     - input
+     - mid-rail reference from the system, vdd/2
+   * - elec
+     - analog
+     - return electrode, current in is positive
+   * - out
+     - output
+     - vcm − Zt·I(elec), drives 2 pF
+   * - clk
+     - input
+     - 1 MHz logic clock
+   * - rst_n
+     - input
+     - reset, low active; the calibration starts on its release
+   * - en
+     - input
+     - low resets the logic, opens every switch and stops the bias
+   * - cal_en
+     - input
+     - low applies mid-scale (100000) without a search
+   * - ready
+     - output
+     - high once the trim code is applied and the channel runs
+   * - sat
+     - output
+     - high when the search ended at code 0 or 63
+   * - trim[5:0]
+     - output
+     - trim code
+
+Operation
+---------
+
+In run mode the op-amp senses the electrode through sw_sense and the signal current flows
+through sw_in into Rf and Cf (2 pF MIM). The transimpedance is Rf plus the on-resistance of
+sw_in.
+
+At power-up the logic waits 20 clocks after rst_n rises with the op-amp closed as a follower,
+so the bias can start. It then decides trim bits 5 to 0 in eight clocks each. The trial code
+settles with the follower, the op-amp then integrates its residual offset open loop for 3.5
+clocks with both inputs at vcm and a half unit of DAC current on, and the comparator is
+strobed on the falling clock edge of the last evaluate clock. A bit is cleared when out ends
+above vcm. The code is then applied, and run and ready rise 68 clocks after rst_n. The half
+unit moves the trip point by half a step during evaluate only, so the code left in run mode is
+the nearest one. sat is raised when the search ends at code 0 or 63, which means the offset
+lies outside the trim range.
+
+- en low acts as a reset. ready and run fall at once, every switch opens, and the bias stops.
+  When en returns, the bias restarts and the whole search runs again.
+- With cal_en low the logic applies mid-scale after the wait, without a search.
+
+.. figure:: chain_tt.png
+
+   Power-up at tt with the extracted core (``make plot``): supply ramp, bias start-up, the six
+   trials from 32 µs, ready at 79.5 µs, then ±20 µA pulses from 105 µs.
+
+Electrical characteristics
+--------------------------
+
+The table below is written by scripts/datasheet_table.py from spec/values.csv of the sign-off
+run named in its first line. Each row is judged at the corners listed (tt is 1.8 V, 27 C,
+ss_cold and ss_hot are ss at 1.62 V, 0 and 70 C with high resistors and capacitors, ff_hot is ff
+at 1.98 V, 70 C with low ones, and fs_hot is the kit's fs at 1.62 V, 70 C with high ones). The
+last column gives the netlist behind the figure:
+
+- extracted: the op-amp and trim DAC (meason_core) drawn and extracted with capacitance only,
+  the bias, comparator, switches, feedback network and kit cells from their schematics with
+  estimated wire loads.
+- schematic: the block's schematic alone.
+- model: the model of doc/model.rst, fitted at the corner to block runs on the extracted core,
+  against the channel's own .noise.
+- RTL and gates: the search logic in Icarus, as RTL and as Yosys's netlist of kit cells.
+- routed: the search logic after the kit's OpenROAD flow, timed at the slow and fast Liberty
+  corners with a 5% derate.
+
+Noise figures come from .noise, because ngspice has no periodic noise analysis. The channel is
+in run mode when its noise is measured, so they hold between calibrations.
+
+.. include:: datasheet_table.rst
+
+Typical curves
+--------------
+
+Every curve below comes from a bench run on the extracted core, made by ``make curves`` unless
+another command is named.
+
+.. figure:: noise_density.png
+
+   Input-referred current noise density with the 10 kOhm load, transistors (the channel's own
+   .noise) and model, at tt and at ss_hot, the corner with the most integrated noise (model
+   bench). The model's flicker term is fitted over 10 Hz to 1 MHz, so it reads up to 1.8 dB low
+   at 10 Hz.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase in run mode with the Randles electrode, and of the calibration follower,
+   at tt and at ff_hot, the corner with the least phase margin (loop bench, a Tian probe at
+   out).
+
+.. figure:: step.png
+
+   A 20 µA biphasic step into the Randles electrode at tt and at ss_cold, the corner with the
+   slowest edge (step bench). The electrode moves away from vcm only during the 100 ns current
+   edges.
+
+.. figure:: trim_codes.png
+
+   Follower offset against trim code at tt, 1.8 V and 0, 27 and 70 C (codes bench). One code
+   moves the offset by about 0.18 mV. Code 0 gives -5.3, -5.7 and -6.4 mV and code 63 gives
+   +5.4 to +5.5 mV at the three temperatures.
+
+.. figure:: yield_histogram.png
+
+   Residual offset of 10⁵ power-ups a corner through the model's search (``make yield``), with
+   parameters taken from 30 mismatch seeds of the offset, comparator and model benches at each
+   corner.
+
+Application notes
+-----------------
+
+Input beyond the range
+~~~~~~~~~~~~~~~~~~~~~~
+
+The input range is ±20 µA at every corner. A larger current drives out to a rail, the loop opens,
+and the electrode leaves vcm while Cdl charges. The overrange bench (bench/overrange.sp) drives
+a ±40 µA biphasic pulse (20 µs a phase) into the Randles electrode and measures the return after
+the input stops:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - out during the overload (V)
+     - Electrode peak (mV)
+     - Electrode back within 0.6 mV (µs)
+     - out back within 5 mV (µs)
+   * - tt
+     - 0.034 to 1.731
+     - 203
+     - 0.42
+     - 20.5
+   * - ss_cold
+     - 0.021 to 1.531
+     - 182
+     - 2.55
+     - 24.2
+   * - ss_hot
+     - 0.037 to 1.556
+     - 207
+     - 1.28
+     - 24.1
+   * - ff_hot
+     - 0.114 to 1.901
+     - 116
+     - 0.25
+     - 0.22
+   * - fs_hot
+     - 0.047 to 1.550
+     - 214
+     - 0.51
+     - 23.5
+
+The figures come from ``signoff sim signoff/meason.toml overrange --corner
+tt,ss_cold,ss_hot,ff_hot,fs_hot`` with the extracted core. Times count from the end of the input,
+and 5 mV is 1% of the output that 20 µA gives.
+
+.. figure:: overrange.png
+
+   The ±40 µA pulse at tt and ss_cold (``make curves``).
+
+- The electrode swings by about 0.2 V during the overload, which the stimulator must tolerate.
+- Once the input stops, the loop takes the electrode back within 0.6 mV of vcm in 0.4 to
+  2.6 µs. The charge left on Cdl then flows out through Rs into Rf with a time constant near
+  Rs·Cdl (5 µs), so out reads a decaying current for 20 to 24 µs wherever it clipped. Figures
+  read from out in that time are not valid.
+- At ff_hot the feedback resistor is low and the supply high, so ±40 µA nearly fits in the
+  output swing and the channel barely clips.
+
+Drift after calibration
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim code is set once at power-up, so the offset then follows the temperature at a fixed
+code. ``make yield`` measures the drift of the mid-scale offset from the offset bench at 0 and
+70 C with 30 seeds a corner: -7.1 to -7.9 µV/K, mostly systematic (about 0.2 to 0.3 µV/K of
+sigma). In the model's Monte Carlo every power-up stays within 0.6 mV after a change of 35 K
+(0.46 mV at the 99.99% point), while a change of 70 K, the whole temperature range, leaves 85 to
+96% of power-ups inside the limit (doc/model.rst).
+
+The channel should therefore be calibrated again when the die temperature has moved by more
+than about 35 K since the last calibration. A pulse of en low for at least one clock does this.
+ready and run fall at once, every switch opens so the electrode is isolated, and the bias stops.
+When en returns the bias restarts and the whole search runs again, and ready rises 68 clocks
+after en (logic bench), 68 µs at the 1 MHz clock. Calibration should be placed between
+stimulation frames, because the channel measures nothing while ready is low.
+
+Transimpedance spread
+~~~~~~~~~~~~~~~~~~~~~
+
+The transimpedance is set by Rf, a res_high_po resistor, plus the on-resistance of sw_in. Over
+the corners it spreads from 21.9 kOhm (ff_hot) to 29.0 kOhm (fs_hot), 12% under and 16% over
+its typical 24.9 kOhm (row function_corners), because the resistor's sheet resistance moves
+with process and temperature. A charge read back from out as
+∫(vcm − out)·dt / Zt is off by the same share when the nominal 25 kOhm is used.
+
+- Charge balance, the ratio of the two phases of one pulse, does not depend on Zt, since both
+  phases see the same resistor. In the chain at tt (plain run) both phases of the ±20 µA pulse
+  read 24.938 kOhm.
+- An absolute charge needs Zt at the operating temperature. It can be found once at start-up
+  with a known test current into elec, or by comparing against another res_high_po resistor on
+  the same die.
+
+Design targets not met
+~~~~~~~~~~~~~~~~~~~~~~
+
+These figures of the design plan are not met. No row of the specification depends on them, and
+each stays listed in signoff/pending.
+
+- Supply rejection at 1 kHz (a stretch row, 60 dB) is 56.2 dB at ss_cold and 59.1 dB at
+  ss_hot, and 62.4 to 64.9 dB at the other corners. The input pair's wells sit on vdd, which
+  brings the supply to both pair devices through the body. Wells on the tail gave
+  more than 60 dB but raised the op-amp's noise at fs_hot (doc/failures.rst).
+- The second stage is nfet_01v8 while the mirror is nfet_01v8_lvt. A second stage matched to the
+  mirror cannot sink 80 µA at out = 0.23 V at 1.62 V. The systematic offset therefore moves from
+  about -0.6 to +0.3 mV over the corners, which the trim removes, and drifts at -7.1 to
+  -7.9 µV/K after calibration.
+- The trim step is 0.201 and 0.202 mV at two crossings (ff at 1.62 V and 70 C, and ss at 70 C,
+  both with low passives), against the 0.2 mV design target. This adds about 1 µV to the
+  residual offset.
+
+Layout
+------
+
+.. figure:: meason_core_layout.png
+
+   meason_core (op-amp and trim DAC), 273 × 137 µm, drawn by scripts/layout/meason_core.tcl
+   (``make layout``, pictured by ``make layout-png``). The input pair is a common-centroid array
+   of two rows, ABBA five times each and mirrored, with the mirror load on the pair's axis and
+   the trim DAC units in two rows under shared gate bands. DRC (KLayout's deck and Magic's rules)
+   finds no error and LVS matches the schematic (``signoff run signoff/core.toml``).
+
+.. figure:: meason_sar_layout.png
+
+   meason_sar (the search logic) after the kit's OpenROAD flow on sky130hd (``make flow``,
+   pictured by ``make flow-png``): 122 cells of 1,383 µm² (without fill and tap cells) on a 65.9 × 65.9 µm die, with no
+   routing, DRC or antenna violation.

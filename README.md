@@ -10,6 +10,9 @@ successive-approximation search sets a 6-bit trim DAC in the op-amp's first-stag
 offset left on the electrode would drive DC into tissue, so the trimmed residual is held under
 0.6 mV.
 
+The datasheet, with the electrical characteristics over the corners, the main curves and notes
+on overload, drift and the transimpedance spread, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Block diagram
 
 ```
@@ -31,7 +34,9 @@ offset left on the electrode would drive DC into tissue, so the trimmed residual
 
 The op-amp senses the electrode through sw_sense, which carries no current, while the signal
 current flows through sw_in into Rf, so the electrode is the virtual ground whatever the switch
-resistance. The transimpedance is Rf plus the on-resistance of sw_in (out = vcm − Zt·I(elec)).
+resistance. The transimpedance is Rf plus the on-resistance of sw_in (out = vcm − Zt·I(elec)). Four
+MIM units (about 5 pF) decouple vcm at the op-amp, so the input pair's tail cannot pull inp
+through the source resistance of the system's vcm.
 
 | mode | sw_in, sw_sense | sw_cal | sw_fol | op-amp |
 |---|---|---|---|---|
@@ -45,47 +50,57 @@ the op-amp waits as a follower.
 
 ## Results
 
-The table is spec/table.md as `signoff run signoff/meason.toml` wrote it for the sources of this
-revision (verdict SIGNOFF OPEN: every failure is a row or part listed in signoff/pending). The op-amp
-and trim DAC (meason_core) are drawn and extracted with capacitance only, and every bench simulates
-that extraction. The bias, comparator, switches, feedback network and kit cells are simulated
-from their schematics with estimated wire loads. signoff labels each row "on the schematic"
-because of those cells, and the status column below says which netlist the core had. The chain
-and offset rows hold 10 fixed mismatch seeds at each of their four corners (tt 1.8 V 27 C, ss_cold
-1.62 V 0 C, ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C), and the other rows one plain run at each of
-the five corners (the four and fs_hot, the kit's fs at 1.62 V 70 C). Rows not measured are open and
-listed in signoff/pending with their reasons.
+Both sign-offs end SIGNOFF PASS. The tables are spec/table.md as `signoff run` wrote them in
+`.ci/run` on a clean clone of commit 98928ef, with a netlist column added by
+scripts/datasheet_table.py. The op-amp and trim DAC (meason_core) are drawn and extracted with
+capacitance only, and every analog bench simulates that extraction, while the bias, comparator,
+switches, feedback network and kit cells are simulated from their schematics with estimated wire
+loads. signoff labels such a row "on the schematic" because of those cells, and the netlist
+column says what the figure comes from (extracted core, the schematic alone, the model, the
+logic in Icarus, or the routed search logic). The chain and offset rows hold 10 fixed mismatch
+seeds at each of their four corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ss_hot 1.62 V 70 C,
+ff_hot 1.98 V 70 C), the logic and flow rows run once with no analog corner, and the other rows
+one plain run at each of the five corners (the four and fs_hot, the kit's fs at 1.62 V 70 C).
+The datasheet gives the least, typical and greatest figure of each row.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.1764 | mV | tt sample 5 | 0.0064 | 0.1764 | met, extracted core |
-| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | 0.1854 | mV | tt sample 1 | -0.94246 | 0.88691 | reported, extracted core |
-| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.69255 | nA rms | ss_hot | 0.64583 | 0.69255 | met, extracted core |
-| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 10.348 | nV/rtHz | ss_hot | 8.7845 | 10.348 | met, extracted core |
-| Loop phase margin with the Randles electrode | at least 55 | 77.934 | deg | ff_hot | 77.934 | 91.757 | met, extracted core |
-| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.072 | us | ss_cold | 0.332 | 3.072 | met, extracted core |
-| Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.563 | us | fs_hot | 79.549 | 79.563 | met, extracted core |
-| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.357 | us | fs_hot | 11.051 | 13.357 | met, extracted core |
-| Supply current after calibration, zero input current | at most 160 | 135.42 | uA | tt | 135.42 | 135.42 | met, extracted core |
-| Supply rejection at 1 kHz, referred to the input | at least 60 | 56.154 | dB | ss_cold | 56.154 | 64.942 | missed, extracted core (stretch) |
-| Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.938 | kOhm | tt | 24.938 | 24.938 | met, extracted core |
-| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.906 | kOhm | ff_hot | 21.906 | 29.087 | met, extracted core |
-| Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 |  | dB |  |  |  | not measured |
-| Self-checking RTL bench of the offset search | at most 0 |  |  |  |  |  | not measured |
-| Outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack of the hardened search logic, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the hardened search logic, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the hardened search logic | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.1764 | mV | tt sample 5 | 0.0064 | 0.1764 | met on the schematic | extracted |
+| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | 0.1854 | mV | tt sample 1 | -0.94246 | 0.88691 | measured on the schematic (stretch) | extracted |
+| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.69251 | nA rms | ss_hot | 0.64581 | 0.69251 | met on the schematic | extracted |
+| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 10.348 | nV/rtHz | ss_hot | 8.7844 | 10.348 | met on the schematic | extracted |
+| Loop phase margin with the Randles electrode | at least 55 | 81.454 | deg | ff_hot | 81.454 | 93.707 | met on the schematic | extracted |
+| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.052 | us | ss_cold | 0.332 | 3.052 | met on the schematic | extracted |
+| Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.563 | us | fs_hot | 79.547 | 79.563 | met on the schematic | extracted |
+| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.357 | us | fs_hot | 11.051 | 13.357 | met on the schematic | schematic |
+| Supply current after calibration, zero input current | at most 160 | 135.42 | uA | tt | 135.42 | 135.42 | met on the schematic | extracted |
+| Supply rejection at 1 kHz, referred to the input | at least 60 | 56.15 | dB | ss_cold | 56.15 | 64.93 | missed on the schematic (stretch) | extracted |
+| Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.938 | kOhm | tt | 24.938 | 24.938 | met on the schematic | extracted |
+| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.907 | kOhm | ff_hot | 21.907 | 29.041 | met on the schematic | extracted |
+| Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 | 0.12418 | dB | ss_cold | 0.030236 | 0.12418 | met on the schematic | model |
+| Self-checking RTL bench of the offset search | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
+| Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
+| Worst setup or hold slack of the hardened search logic, slow corner, 5% derate | at least 0 | 0.47 | ns | tt | 0.47 | 0.47 | met | routed |
+| Worst setup or hold slack of the hardened search logic, fast corner, 5% derate | at least 0 | 0.214 | ns | tt | 0.214 | 0.214 | met | routed |
+| Routing, DRC and antenna violations of the hardened search logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
+
+The stretch row psrr is printed and gates nothing. It misses 60 dB at ss_cold and ss_hot, and
+stays listed in signoff/pending with the other figures of the plan that are not met. The faults
+check catches all three planted faults of the channel (sw_sense on the feedback node, caught by
+settling; sw_cal's gate lines swapped, caught by model_noise; strobe one clock early, caught by
+logic_failures).
 
 `signoff run signoff/core.toml` judges the drawn core alone (verdict SIGNOFF PASS): zero DRC errors
-in KLayout's deck and Magic's rules, an LVS match, the planted layout fault caught, and this row.
+in KLayout's deck and Magic's rules, an LVS match, the planted layout fault caught (the Miller
+plate on vss), and this row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp input voltage noise at 10 kHz, drawn and extracted core (.noise) | at most 12 | 10.348 | nV/rtHz | ss_hot | 8.7845 | 10.348 | met, extracted core alone |
+| Op-amp input voltage noise at 10 kHz, drawn and extracted core (.noise) | at most 12 | 10.348 | nV/rtHz | ss_hot | 8.7844 | 10.348 | met, extracted core alone |
 
-Figures outside the rows, the crossings and the mismatch runs are in doc/corners.rst, and the
-review findings with the run that covers each in doc/design_review.rst.
+Figures outside the rows, the crossings and the mismatch runs are in doc/corners.rst, the model
+and the calibration yield in doc/model.rst, and the review findings with the run that covers
+each in doc/design_review.rst.
 
 ![Chain at tt](doc/chain_tt.png)
 
@@ -93,15 +108,15 @@ The chain bench at tt, plain run with the extracted core (`make plot`, which run
 scripts/plot_chain.py): the supply ramps over 10 us and the bias starts with it, the search tries
 bits 5 to 0 from 32 us (each evaluate drives out away from vcm by the integrated residual), ready
 rises at 79.5 us with code 32, and the ±20 µA pulses from 105 us move out by ∓0.50 V. The
-electrode sits within 0.5 mV of vcm on each plateau, with spikes of up to 64 mV at the 100 ns
-current edges.
+electrode sits within 0.5 mV of vcm on each plateau, with spikes at the 100 ns current edges.
 
 ## Layout
 
 ![meason_core layout](doc/meason_core_layout.png)
 
 meason_core (op-amp and trim DAC), 273 × 137 µm, drawn by scripts/layout/meason_core.tcl in
-Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 235 MOS, three MIM units and one resistor.
+Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 235
+MOS, three MIM units and one resistor.
 
 - The input pair (40 fingers of 25 µm a side) stands in two rows, each ABBA five times and
   mirrored in the other, with a dummy at each end whose gate is tied to vdd.
@@ -116,7 +131,8 @@ Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It ext
 
 meason_sar (the search logic) goes through the kit's stock OpenROAD flow on sky130hd
 (scripts/flow/run_flow.sh with its config.mk and SDC, `make flow`, into build/flow) and is
-pictured by `make flow-png`. The routed block holds 122 cells (1,383 µm², without fill and tap cells) on a 65.9 × 65.9 µm die, with no routing, DRC or antenna violation.
+pictured by `make flow-png`. The routed block holds 122 cells (1,383 µm², without fill and tap
+cells) on a 65.9 × 65.9 µm die, with no routing, DRC or antenna violation (flow bench).
 
 ## Pins
 
@@ -175,19 +191,25 @@ case):
 
     make test
 
-RUN_TIMES `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner, `make blocks` runs
-the block benches at tt, and `make signoff` runs the channel's sign-off. Records outside CI:
+The chain deck took 49 s of CPU a plain run at tt on the extracted core on the 8-core machine of
+the figures below (one ngspice thread, other jobs running), and the flow 104 s of CPU and 83 s of
+wall time at NUM_CORES = 2. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
+`make blocks` runs the block benches at tt, and `make signoff` runs the channel's sign-off.
+Records outside CI:
 
-| target | what it runs | result |
-|---|---|---|
-| `make crossings` | each block's shortest bench at seven crossings | doc/crossings_table.rst |
-| `make montecarlo` | 100 offset seeds at each corner, 10 chain seeds on another draw | doc/montecarlo_table.rst |
-| `make yield` | 30 seeds of the model, offset and comparator benches at each corner, then 10⁵ power-ups a corner through the model | doc/yield_table.rst, doc/yield_histogram.png |
-| `make curves` | the benches behind the datasheet's curves | doc/*.png |
-| `make plot` | the chain at tt | doc/chain_tt.png |
+| target | what it runs | result | last run, 8-core machine |
+|---|---|---|---|
+| `make crossings` | each block's shortest bench at seven crossings | doc/crossings_table.rst | 5.1 min, 8.8 CPU-min (JOBS=2) |
+| `make montecarlo` | 100 offset seeds at each corner, 10 chain seeds on another draw | doc/montecarlo_table.rst | 3.9 min, 22 CPU-min (JOBS=6) |
+| `make yield` | 30 seeds of the model, offset and comparator benches at each corner, then 10⁵ power-ups a corner through the model | doc/yield_table.rst, doc/yield_histogram.png | 19.8 min, 116 CPU-min (YIELD_JOBS=6) |
+| `make curves` | the benches behind the datasheet's curves | doc/*.png | |
+| `make plot` | the chain at tt | doc/chain_tt.png | |
 
 `.ci/run` builds everything, runs the tests and both sign-offs from a clean clone, and prints
-its own CPU and wall time at the end. CI_TIMES
+its own CPU and wall time at the end. One run in a clean clone with CI=true and an empty HOME,
+on an 8-core machine, took 7.3 minutes of wall time (436 s) and 42.4 CPU-minutes (2,494 s user
+and 50 s system). Almost all of it is `signoff run signoff/meason.toml`, whose spec checks took
+295 s of wall time in that run.
 
 ## Files
 
