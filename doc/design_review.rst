@@ -69,8 +69,10 @@ severity, the fix, and the run that covers it with its result.
        nearest one.
      - chain with 10 seeds at every corner: the residual offset is at most 0.102 mV (tt),
        0.090 mV (ss_cold), 0.082 mV (ss_hot) and 0.070 mV (ff_hot), against 0.6 mV. The
-       offset bench measures the half unit at 0.080 to 0.092 mV, 0.46 to 0.52 LSB. The model
-       test that sweeps the offset over one LSB is not built yet (no model).
+       offset bench measures the half unit at 0.080 to 0.092 mV, 0.46 to 0.52 LSB. The model's
+       test (tests/test_model.py) sweeps the offset over the whole range in steps of 0.01 LSB
+       and finds at most half an LSB left, and the logic bench finds the nearest code at every
+       quarter-LSB step past both ends.
    * - F
      - The trim range shrinks at cold, and a search that ends at code 0 or 63 raised ready
        with no flag.
