@@ -105,16 +105,22 @@ def input_noise_density(frequency, p, source=load_impedance, en=None):
             + four_kt * feedback_admittance.real + four_kt * source_admittance.real)
 
 
+def positive_spectrum(frequency, values, what, points=2):
+    """A frequency vector and positive, finite values on it, as float arrays."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != values.shape or len(frequency) < points:
+        raise ModelError(f"{what} needs equal vectors of {points} points or more")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(frequency <= 0):
+        raise ModelError(f"{what} needs positive, finite values and frequencies")
+    return frequency, values
+
+
 def integrate_power_law(frequency, density):
     """Integral of a positive density taken as a power law between neighbouring points."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
-        raise ModelError("frequency and density must be equal vectors of two points or more")
-    if not np.all(np.isfinite(density)) or np.any(density <= 0):
-        raise ModelError("density must be finite and positive")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise ModelError("frequency must be positive and rising")
+    frequency, density = positive_spectrum(frequency, density, "the integral")
+    if np.any(np.diff(frequency) <= 0):
+        raise ModelError("the integral needs rising frequencies")
 
     ratio = frequency[1:] / frequency[:-1]
     exponent = np.log(density[1:] / density[:-1]) / np.log(ratio)
@@ -140,12 +146,7 @@ def integrated_noise(p, source=load_impedance, low=BAND[0], high=BAND[1]):
 
 def fit_en(frequency, en):
     """en_w and f_c of en^2 = en_w^2 (1 + f_c/f), least squares on the relative error."""
-    frequency = np.asarray(frequency, dtype=float)
-    en = np.asarray(en, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != en.shape or len(frequency) < 3:
-        raise ModelError("the noise fit needs equal vectors of three points or more")
-    if not np.all(np.isfinite(en)) or np.any(en <= 0) or np.any(frequency <= 0):
-        raise ModelError("the noise fit needs positive, finite densities and frequencies")
+    frequency, en = positive_spectrum(frequency, en, "the noise fit", points=3)
 
     power = en ** 2
     basis = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
@@ -213,12 +214,7 @@ def crossover(p, source=load_impedance, low=1.0, high=1e10):
 
 def fit_openloop(frequency, magnitude, gbw_frequency=100e3):
     """A0 from the lowest frequency and GBW as |A|·f where the gain falls at 20 dB a decade."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.asarray(magnitude, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape or len(frequency) < 2:
-        raise ModelError("the open-loop fit needs equal vectors of two points or more")
-    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
-        raise ModelError("the open-loop gain must be positive and finite")
+    frequency, magnitude = positive_spectrum(frequency, magnitude, "the open-loop fit")
     if not frequency[0] <= gbw_frequency <= frequency[-1]:
         raise ModelError(f"the open-loop sweep does not hold {gbw_frequency:g} Hz")
     gain = float(np.exp(np.interp(np.log(gbw_frequency), np.log(frequency), np.log(magnitude))))

@@ -162,18 +162,14 @@ def test_cells_supplied_by_the_netlist_are_left_out(tmp_path):
     assert "Vdd a 0 1" in text
 
 
-def test_missing_include_fails(tmp_path):
-    (tmp_path / "deck.sp").write_text("Title\n.include nowhere.inc\n.end\n")
+@pytest.mark.parametrize("deck, message", [
+    ("Title\n.include nowhere.inc\n.end\n", "no included file"),
+    (".options sparse\n.end\n", "no title line"),
+])
+def test_broken_deck_fails(tmp_path, deck, message):
+    (tmp_path / "deck.sp").write_text(deck)
     (tmp_path / "cells.spice").write_text("")
-    with pytest.raises(model_bench.BenchError, match="no included file"):
-        model_bench.compose(str(tmp_path / "deck.sp"), "h", str(tmp_path / "cells.spice"),
-                            root=str(tmp_path))
-
-
-def test_deck_without_title_fails(tmp_path):
-    (tmp_path / "deck.sp").write_text(".options sparse\n.end\n")
-    (tmp_path / "cells.spice").write_text("")
-    with pytest.raises(model_bench.BenchError, match="no title line"):
+    with pytest.raises(model_bench.BenchError, match=message):
         model_bench.compose(str(tmp_path / "deck.sp"), "h", str(tmp_path / "cells.spice"),
                             root=str(tmp_path))
 

@@ -130,8 +130,13 @@ module meason_sar_tb;
              {what, ": code and run mode held after ready"});
   endtask
 
-  // The release is placed a quarter clock after a rising edge.
-  task automatic release_reset;
+  // rst_n low for three clocks, released a quarter clock after a rising edge, with the pulse
+  // counts cleared for the search that follows.
+  task automatic reset_and_release;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    eval_pulses = 0;
+    strobe_pulses = 0;
     @(posedge clk);
     #(PERIOD / 4) rst_n = 1'b1;
   endtask
@@ -140,11 +145,7 @@ module meason_sar_tb;
     int clocks;
     offset = trial_offset;
     cmp = 1'bx;
-    rst_n = 1'b0;
-    repeat (3) @(posedge clk);
-    eval_pulses = 0;
-    strobe_pulses = 0;
-    release_reset();
+    reset_and_release();
     clocks_to_ready(clocks);
     check(clocks == SEARCH_CLOCKS, $sformatf("%s: ready %0d clocks after rst_n", what, clocks));
     check(nearest(trim), $sformatf("%s: nearest code, got %0d", what, trim));
@@ -158,9 +159,7 @@ module meason_sar_tb;
     int clocks;
     string what = $sformatf("en low at clock %0d", clock);
     offset = trial_offset;
-    rst_n = 1'b0;
-    repeat (3) @(posedge clk);
-    release_reset();
+    reset_and_release();
     repeat (clock) @(posedge clk);
     #(delay) en = 1'b0;
     #1 check(run === 1'b0 && ready === 1'b0 && eval === 1'b0 && strobe === 1'b0,
@@ -182,12 +181,8 @@ module meason_sar_tb;
   task automatic mid_scale;
     int clocks;
     offset = 10.0 * LSB;
-    rst_n = 1'b0;
     cal_en = 1'b0;
-    repeat (3) @(posedge clk);
-    eval_pulses = 0;
-    strobe_pulses = 0;
-    release_reset();
+    reset_and_release();
     clocks_to_ready(clocks);
     check(clocks == MID_SCALE_CLOCKS, $sformatf("cal_en low: ready %0d clocks after rst_n", clocks));
     check(trim === 6'b100000, "cal_en low: mid-scale code");
