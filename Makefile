@@ -30,13 +30,15 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s meason_sar_cosim $(RTL)
 
-# Drawn core from its script
+# Drawn blocks, one script a cell, each sourcing scripts/layout/primitives.tcl
+LAYOUT_CELLS := meason_core
 GDS      := $(BUILD)/gds/meason_core.gds
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(GDS)
+layout: $(LAYOUT_GDS)
 
-$(GDS): scripts/layout/meason_core.tcl
+$(BUILD)/gds/%.gds: scripts/layout/%.tcl scripts/layout/primitives.tcl
 	@mkdir -p $(dir $@)
 	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 

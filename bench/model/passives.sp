@@ -34,5 +34,9 @@ wrdata model_switches.txt v(inn_s) v(inn_c) v(ref)
 
 ac dec 20 10 10meg
 wrdata model_feedback.txt vr(elec) vi(elec)
+
+* Rf plus sw_in at the lowest frequency, where Cf is negligible
+let zf_kohm = vr(elec)[0] / 1e3
+echo "zf_kohm = $&zf_kohm"
 .endc
 .end
