@@ -31,7 +31,7 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -o $@ -s meason_sar_cosim $(RTL)
 
 # Drawn blocks, one script a cell, each sourcing scripts/layout/primitives.tcl
-LAYOUT_CELLS := meason_core
+LAYOUT_CELLS := meason_core meason_tgate_in meason_tgate_sense meason_tgate_fol meason_tgate_cal
 GDS      := $(BUILD)/gds/meason_core.gds
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -41,6 +41,8 @@ layout: $(LAYOUT_GDS)
 $(BUILD)/gds/%.gds: scripts/layout/%.tcl scripts/layout/primitives.tcl
 	@mkdir -p $(dir $@)
 	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+$(filter $(BUILD)/gds/meason_tgate_%,$(LAYOUT_GDS)): scripts/layout/meason_tgate.tcl
 
 # doc/meason_core_layout.png from the GDS, with a Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
