@@ -1,5 +1,3 @@
-# Transmission gate drawn by the four meason_tgate_* scripts. Needs primitives.tcl.
-
 # FINGER ROW
 # Horizontal diffusion and an even number of vertical gates, all on one strap above the
 # row. Strips alternate b a b ... b, so a is always the inner, smaller diffusion. The strip
