@@ -7,9 +7,13 @@ XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=1.41 l=25.77
 XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1.41 l=25.77
 XRF4 rf3 out vss sky130_fd_pr__res_high_po w=1.41 l=25.77
 
-* CF
-* 2.0 pF of MIM, bottom plate on out where the op-amp drives it.
-XCF fb out sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+* Edge strips of the same size, both ends on vss, so that the outer segments etch as the inner ones
+XRFD1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=25.77
+XRFD2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=25.77
 
-Cwire_fb fb vss 10f
+* CF
+* 2.0 pF of MIM in two units, top plates on fb, bottom plates on out where the op-amp drives
+* them. 22.2 um is the largest square that gives 2 pF in two units under the 30 um limit of a unit.
+XCF1 fb out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCF2 fb out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends
