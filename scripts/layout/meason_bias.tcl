@@ -17,7 +17,7 @@ proc tx {net} { return [dict get $::trunk_x $net] }
 proc trunk_at {net y} { dict lappend ::trunk_pts $net $y }
 
 set dev_x0 11.0
-set ring_x1 223.0
+set ring_x1 154.0
 set ring_y1 42.0
 
 # Terminal wiring of a small device row: rail strips go down to the tap rail, every other
@@ -58,26 +58,60 @@ proc merge_ends {a b} {
     return $a
 }
 
+# MATCHED ROWS
+# Each island ends in a dummy 2 um long, which shares the outer strip and is tied to it.
+set dummy_l 2.0
+proc tie_dummy {row outer} {
+    set gc [lindex [dict get $row gx] 0]
+    set yc [dict get $row ytop]
+    r li [expr {min($gc, $outer) - 0.085}] [expr {$yc - 0.165}] [expr {max($gc, $outer) + 0.085}] [expr {$yc + 0.165}]
+    r li [expr {$outer - 0.085}] [expr {[dict get $row yt] - 0.1}] [expr {$outer + 0.085}] $yc
+}
+
+proc matched_row {x0 yb w l gate diff dcon sdnets gnets topnet} {
+    set s0 [lindex $sdnets 0]
+    set s1 [lindex $sdnets end]
+    set left [mosrow $x0 $yb $w $::dummy_l $gate $diff $dcon 0.34 [list $s0 $s0] {T} none none]
+    tie_dummy $left [lindex [dict get $left sdx] 0]
+    set x [expr {[dict get $left x1] - 0.34}]
+    set main [mosrow $x $yb $w $l $gate $diff $dcon 0.34 $sdnets $gnets $topnet none]
+    set x [expr {[dict get $main x1] - 0.34}]
+    set right [mosrow $x $yb $w $::dummy_l $gate $diff $dcon 0.34 [list $s1 $s1] {T} none none]
+    tie_dummy $right [lindex [dict get $right sdx] end]
+    return [list $left $main $right]
+}
+
+proc vias_on {row net y} {
+    foreach xc [dict get $row sdx] sdnet [dict get $row sdnets] {
+        if {$sdnet eq $net} { via1 $xc $y }
+    }
+}
+
+proc row_x1 {parts} { return [dict get [lindex $parts end] x1] }
+
 # NMOS CORE ROW
-# Mnb, Mna, Mnb: each half of Mnb beside Mna, so that both centroids sit at the row's centre.
-# Every island ends in a dummy tied to its outer strip.
+# Mnb, Mna, Mnb: each half of Mnb beside Mna, so that both centroids sit at the row's centre
 set na_yb 2.5
 set na_w 5.0
-set row_l [mosrow $dev_x0 $na_yb $na_w 10 nfet ndiff ndc 0.34 {nr nr vbc nr nr} {D na na D} na none]
-set x [expr {[dict get $row_l x1] + 1.2}]
-set row_a [mosrow $x $na_yb $na_w 20 nfet ndiff ndc 0.34 {vss vss na_mid na na_mid vss vss} {D na na na na D} na none]
-set x [expr {[dict get $row_a x1] + 1.2}]
-set row_r [mosrow $x $na_yb $na_w 10 nfet ndiff ndc 0.34 {nr nr vbc nr nr} {D na na D} na none]
-set core_x1 [dict get $row_r x1]
+set parts_l [matched_row $dev_x0 $na_yb $na_w 10 nfet ndiff ndc {nr vbc nr} {na na} na]
+set x [expr {[row_x1 $parts_l] + 1.2}]
+set parts_a [matched_row $x $na_yb $na_w 20 nfet ndiff ndc {vss na_mid na na_mid vss} {na na na na} na]
+set x [expr {[row_x1 $parts_a] + 1.2}]
+set parts_r [matched_row $x $na_yb $na_w 10 nfet ndiff ndc {nr vbc nr} {na na} na]
+set core_x1 [row_x1 $parts_r]
+set row_a [lindex $parts_a 1]
+set row_r [lindex $parts_r 1]
 
 set nr_y [expr {$na_yb + 1.0}]
 set mid_y [expr {$na_yb + 2.5}]
 set vbc_y [expr {$na_yb + 4.0}]
-bus $row_l nr $nr_y $dev_x0 $core_x1
-bus $row_r nr $nr_y
+hwire m2 $dev_x0 $core_x1 $nr_y 0.5
+hwire m2 [expr {[tx vbc] - 0.25}] $core_x1 $vbc_y 0.5
+foreach part [concat $parts_l $parts_r] {
+    vias_on $part nr $nr_y
+    vias_on $part vbc $vbc_y
+}
 bus $row_a na_mid $mid_y
-bus $row_l vbc $vbc_y [expr {[tx vbc] - 0.25}] $core_x1
-bus $row_r vbc $vbc_y
 via2 [tx vbc] $vbc_y
 trunk_at vbc $vbc_y
 
@@ -86,10 +120,12 @@ set gate_y [dict get $row_a ytop]
 hwire m1 [expr {[tx na] - 0.2}] [lindex [dict get $row_r topx] 1] $gate_y 0.5
 stack12 [tx na] $gate_y
 trunk_at na $gate_y
-set xc [lindex [dict get $row_a sdx] 3]
+set xc [lindex [dict get $row_a sdx] 2]
 vwire m1 $xc [expr {$na_yb + $na_w - 0.2}] $gate_y 0.36
-foreach xc [dict get $row_a sdx] net [dict get $row_a sdnets] {
-    if {$net eq "vss"} { vwire m1 $xc -0.205 [expr {$na_yb + 0.5}] 0.36 }
+foreach part $parts_a {
+    foreach xc [dict get $part sdx] net [dict get $part sdnets] {
+        if {$net eq "vss"} { vwire m1 $xc -0.205 [expr {$na_yb + 0.5}] 0.36 }
+    }
 }
 
 # NMOS SMALL ROW
@@ -123,19 +159,23 @@ hwire m1 -0.205 $dev_x0 $sb_rail 0.32
 set pc_rail 22.5
 set pc_yb 23.6
 set pc_w 4.0
-set row_p [mosrow $dev_x0 $pc_yb $pc_w 8 pfetlvt pdiff pdc 0.34 \
-    {na na pa_mid vdd pc_mid vbc pc_mid vdd pa_mid na na} {D vbc vbc vbc vbc vbc vbc vbc vbc D} vbc none]
-set pc_x1 [dict get $row_p x1]
+set parts_p [matched_row $dev_x0 $pc_yb $pc_w 8 pfetlvt pdiff pdc \
+    {na pa_mid vdd pc_mid vbc pc_mid vdd pa_mid na} {vbc vbc vbc vbc vbc vbc vbc vbc} vbc]
+set row_p [lindex $parts_p 1]
+set pc_x1 [row_x1 $parts_p]
 bus $row_p pa_mid [expr {$pc_yb + 1.0}]
 bus $row_p pc_mid [expr {$pc_yb + 2.0}]
-bus $row_p na [expr {$pc_yb + 3.0}] [expr {[tx na] - 0.25}]
+hwire m2 [expr {[tx na] - 0.25}] $pc_x1 [expr {$pc_yb + 3.0}] 0.5
+foreach part $parts_p {
+    vias_on $part na [expr {$pc_yb + 3.0}]
+}
 via2 [tx na] [expr {$pc_yb + 3.0}]
 trunk_at na [expr {$pc_yb + 3.0}]
 set gate_y [dict get $row_p ytop]
 hwire m1 [expr {[tx vbc] - 0.2}] [lindex [dict get $row_p topx] 0] $gate_y 0.5
 stack12 [tx vbc] $gate_y
 trunk_at vbc $gate_y
-set xc [lindex [dict get $row_p sdx] 5]
+set xc [lindex [dict get $row_p sdx] 4]
 vwire m1 $xc [expr {$pc_yb + $pc_w - 0.2}] $gate_y 0.36
 foreach xc [dict get $row_p sdx] net [dict get $row_p sdnets] {
     if {$net eq "vdd"} { vwire m1 $xc $pc_rail [expr {$pc_yb + 0.5}] 0.36 }
