@@ -12,8 +12,8 @@ XRFD1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=25.77
 XRFD2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=25.77
 
 * CF
-* 2.0 pF of MIM in two units, top plates on fb, bottom plates on out where the op-amp drives
-* them. 22.2 um is the largest square that gives 2 pF in two units under the 30 um limit of a unit.
+* 2.0 pF of MIM in two 22.2 um units, since one 31.4 um unit is over the kit's 30 um limit.
+* Top plates on fb, bottom plates on out where the op-amp drives them.
 XCF1 fb out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCF2 fb out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends
