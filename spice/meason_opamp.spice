@@ -19,8 +19,9 @@ XM4_3 n4_2 da vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps
 
 * SECOND STAGE
 * M6 must sink 80 uA at out = 0.23 V, so it runs near weak inversion. Its higher threshold
-* then puts its gate at the mirror's level, which an lvt device at this density cannot do.
-XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=2 as=3.77 ad=1.885 ps=27.16 pd=13.58  $ gate centred on da over the corners
+* then puts its gate near the mirror's level, which an lvt device at this density cannot do.
+* Its gm sets the output pole under the 2 pF load, which the follower's margin needs.
+XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=39 l=1 nf=6 as=8.84 ad=6.63 ps=28.72 pd=2.04  $ three times the first width, for the output pole
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 ps=84.64 pd=84.64  $ 15 reference units, 57 uA
 
 * ROW-END DUMMIES
@@ -34,7 +35,7 @@ XMd5 da vss da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=1 as=0 ad=3.4 ps=0 pd
 XMd6 db vss db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=1 as=0 ad=3.4 ps=0 pd=20.68
 
 * COMPENSATION
-XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=30  $ about 7 kOhm, zero below the follower crossover for its margin at ss_cold
+XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=20  $ about 4.8 kOhm, zero below the follower's crossover with the wider M6
 XCc1 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ three units, 3.4 pF, for the follower's margin at ss_cold
 XCc2 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 XCc3 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5

@@ -5,9 +5,9 @@ set size {
     tail_finger_w  5      tail_l  1    tail_fingers 18
     load_finger_w  10     load_l  8    load_fingers 5    load_stack 3
     m7_finger_w    5      m7_l    1    m7_fingers   15
-    m6_finger_w    6.5    m6_l    1    m6_fingers   2
+    m6_finger_w    6.5    m6_l    1    m6_fingers   6
     cc_side        23.5   cc_nx   1    cc_ny        3
-    rz_l           30
+    rz_l           20
     unit_l         14.3   switch_l 0.35
 }
 # Switch width for each bit (index 6 is the half unit)
