@@ -1,11 +1,11 @@
 .subckt meason_opamp vdd vss vbp inp inn out da db
 
 * INPUT PAIR AND TAIL
-* The pair's wells sit on vdd. Their body effect lifts the tail most at fs, hot, where the
-* low PMOS threshold otherwise leaves the pair about 0.2 V of drain-source voltage.
+* The pair's wells sit on the tail, so vdd reaches the pair only through M5. The pair's lower
+* |Vgs| without body effect gives M5 about 0.23 V at ss, cold.
 XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 nf=18 as=14.5 ad=13.05 ps=105.8 pd=95.22  $ 18 reference units, 68 uA
-XM1 da inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6  $ 25 um fingers, weak inversion, L for first-stage gain
-XM2 db inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6
+XM1 da inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6  $ 25 um fingers, weak inversion, L for first-stage gain
+XM2 db inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6
 
 * MIRROR LOAD
 * Three L = 8 devices in series per side, because nfet_01v8_lvt is binned only up to L = 8.
@@ -25,12 +25,13 @@ XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=39 l=1 nf=6 as=8.84 ad=6.63 ps=28.7
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 ps=84.64 pd=84.64  $ 15 reference units, 57 uA
 
 * ROW-END DUMMIES
-* Gates on the rails, not on their own diffusion, because a gate on tail or db costs the
-* follower about 2 deg of phase margin each on the extracted core.
-XMd1 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
-XMd2 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
-XMd3 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
-XMd4 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+* The pair's dummies lie wholly on the tail, well and gate too. The mirror's have their gates
+* on vss, not on their own diffusion, because a gate on db cost the follower about 2 deg of
+* phase margin on the extracted core.
+XMd1 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd2 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd3 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd4 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
 XMd5 da vss da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=1 as=0 ad=3.4 ps=0 pd=20.68
 XMd6 db vss db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=1 as=0 ad=3.4 ps=0 pd=20.68
 

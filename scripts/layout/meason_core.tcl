@@ -55,7 +55,7 @@ for {set row 0} {$row < $pair_rows} {incr row} {
     set pr [mosrow $pair_x0 $yb $pair_finger_w $pair_l pfetlvt pdiff pdc $pair_sdw $sdnets $gnets inn inp]
     lappend pair_rowlist $pr
 
-    # Dummy gates go to the well tap above, because a gate on the tail loads the follower
+    # Dummy gates go to the well tap above, so each dummy lies wholly on the tail
     set tap_y [expr {$row < $pair_rows - 1 ? $yb + $pair_pitch - 1.505 : $yb + $pair_finger_w + 1.505}]
     foreach gc [dict get $pr tiex] { vwire li $gc [dict get $pr ytop] $tap_y 0.17 }
     bus $pr tail [expr {$yb + 0.2 * $pair_finger_w}]
@@ -64,8 +64,8 @@ for {set row 0} {$row < $pair_rows} {incr row} {
 }
 set pair_top [expr {$pair_y0 + ($pair_rows - 1) * $pair_pitch + $pair_finger_w}]
 
-# Pair well on vdd, with taps around and between the rows. It joins the vdd well above,
-# and the top strip carries m1 up to the vdd strips of the source row.
+# Pair well on the tail, with taps around and between the rows. It stands 1.27 um from the
+# vdd well above, and the top strip carries m1 to the tail trunk.
 set well_x [expr {-$pair_x0 + 2.2}]
 set tap_x [expr {-$pair_x0 + 1.6}]
 set pair_well_y0 [expr {$pair_y0 - 2.1}]
@@ -160,12 +160,8 @@ set src_y0 [expr {$pair_well_y1 + 1.27 + 1.2}]
 set sr [mosrow $src_x0 $src_y0 $tail_finger_w $tail_l pfetlvt pdiff pdc $src_sdw $sdnets $gnets vbp none]
 set m7_x0 [expr {$src_x0 + $tail_width - $src_sdw}]
 
-# Pair taps to vdd
-foreach xc [dict get $sr sdx] net [dict get $sr sdnets] {
-    if {$net ne "vdd"} { continue }
-    vwire m1 $xc [expr {$pair_tap_y - 0.16}] [expr {$src_y0 + 0.1}] 0.36
-    mcon $xc [expr {$src_y0 - 0.7}]
-}
+# Pair well tap to the tail trunk
+stack12 0 $pair_tap_y
 
 # DAC FLOORPLAN
 set dac_pitch 1.6
@@ -338,14 +334,13 @@ foreach net $sw_nets {
     }
 }
 
-# Shared vdd well for the pair, M5, M7, the DAC and its switches
+# vdd well for M5, M7, the DAC and its switches
 # Tap strips run under the source row, at both band ends, through the bus zone and under
 # the switches, so that no pdiff is more than 15 um from a tap.
 set vwell_y0 [expr {$src_y0 - 1.2}]
 set vwell_y1 [expr {$sw_y0 + 3.0}]
 set vwell_x1 [expr {max($dac_right + 1.0, [dict get $sr x1] + 1.0)}]
 r nwell [expr {$dac_left - 2.4}] $vwell_y0 $vwell_x1 $vwell_y1
-r nwell [expr {-$well_x}] $pair_well_y1 $well_x $vwell_y0
 set xt [expr {$dac_left - 1.8}]
 tap nsd nsc [expr {$xt - 0.205}] [expr {$vwell_y0 + 0.3}] [expr {$xt + 0.205}] [expr {$sw_y0 - 0.5}] 0
 foreach y [list [expr {$src_y0 - 0.7}] [expr {$yB0 - 1.095}] [expr {$yB1 + 3.9}] [expr {$yA1 + 1.095}] [expr {$sw_y0 - 0.895}]] {
