@@ -1,11 +1,11 @@
 .subckt meason_opamp vdd vss vbp inp inn out da db
 
 * INPUT PAIR AND TAIL
-* The pair's wells sit on vdd. Their body effect lifts the tail most at fs, hot, where the
-* low PMOS threshold otherwise leaves the pair about 0.2 V of drain-source voltage.
+* The pair's wells sit on the tail, so vdd reaches the pair only through M5. The pair's lower
+* |Vgs| without body effect gives M5 about 0.23 V at ss, cold.
 XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 nf=18 as=14.5 ad=13.05 ps=105.8 pd=95.22  $ 18 reference units, 68 uA
-XM1 da inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6  $ 25 um fingers, weak inversion, L for first-stage gain
-XM2 db inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6
+XM1 da inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6  $ 25 um fingers, weak inversion, L for first-stage gain
+XM2 db inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6
 
 * MIRROR LOAD
 * Three L = 8 devices in series per side, because nfet_01v8_lvt is binned only up to L = 8.
@@ -19,22 +19,24 @@ XM4_3 n4_2 da vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps
 
 * SECOND STAGE
 * M6 must sink 80 uA at out = 0.23 V, so it runs near weak inversion. Its higher threshold
-* then puts its gate at the mirror's level, which an lvt device at this density cannot do.
-XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=2 as=3.77 ad=1.885 ps=27.16 pd=13.58  $ gate centred on da over the corners
+* then puts its gate near the mirror's level, which an lvt device at this density cannot do.
+* Its gm sets the output pole under the 2 pF load, which the follower's margin needs.
+XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=39 l=1 nf=6 as=8.84 ad=6.63 ps=28.72 pd=2.04  $ three times the first width, for the output pole
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 ps=84.64 pd=84.64  $ 15 reference units, 57 uA
 
 * ROW-END DUMMIES
-* Gates on the rails, not on their own diffusion, because a gate on tail or db costs the
-* follower about 2 deg of phase margin each on the extracted core.
-XMd1 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
-XMd2 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
-XMd3 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
-XMd4 tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+* The pair's dummies lie wholly on the tail, well and gate too. The mirror's have their gates
+* on vss, not on their own diffusion, because a gate on db cost the follower about 2 deg of
+* phase margin on the extracted core.
+XMd1 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd2 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd3 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
+XMd4 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2.5 nf=1 as=0 ad=8.5 ps=0 pd=50.68
 XMd5 da vss da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=1 as=0 ad=3.4 ps=0 pd=20.68
 XMd6 db vss db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=1 as=0 ad=3.4 ps=0 pd=20.68
 
 * COMPENSATION
-XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=30  $ about 7 kOhm, zero below the follower crossover for its margin at ss_cold
+XRz db zc vss sky130_fd_pr__res_high_po w=1.41 l=20  $ about 4.8 kOhm, zero below the follower's crossover with the wider M6
 XCc1 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ three units, 3.4 pF, for the follower's margin at ss_cold
 XCc2 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 XCc3 zc out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
