@@ -48,8 +48,14 @@ $(filter $(BUILD)/gds/meason_tgate_%,$(LAYOUT_GDS)): scripts/layout/meason_tgate
 # doc/meason_core_layout.png from the GDS, with a Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout-png: $(GDS)
+# doc/meason_leaves_layout.png, every leaf but the core side by side
+comma := ,
+space := $() $()
+LEAF_GDS := $(filter-out $(GDS),$(LAYOUT_GDS))
+
+layout-png: $(LAYOUT_GDS)
 	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(GDS) doc/meason_core_layout.png
+	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(subst $(space),$(comma),$(LEAF_GDS)) doc/meason_leaves_layout.png
 
 # Search logic through the kit's OpenROAD flow, rebuilt from scratch when a source changes
 FLOW_CORES   ?= 2
@@ -144,7 +150,6 @@ clean:
 # Each curve from its own bench run into build/curves, then drawn into doc/.
 .PHONY: curves
 CURVES := $(BUILD)/curves
-comma  := ,
 curve_run = signoff sim $(CONFIG) $(1) -j $(JOBS) --out $(CURVES)/$(1) $(2) > $(CURVES)/$(1).log 2>&1 || { cat $(CURVES)/$(1).log; exit 1; }
 curve_file = $(CURVES)/$(1)/spec/$(1)/$(2)/$(3)
 

@@ -248,14 +248,7 @@ vwire m3 $x $nr_y $rbot 0.4
 stack12 $x $rbot
 
 # GUARD RING
-tap psd psc -0.41 -0.41 [expr {$ring_x1 + 0.41}] 0
-tap psd psc -0.41 $ring_y1 [expr {$ring_x1 + 0.41}] [expr {$ring_y1 + 0.41}]
-tap psd psc -0.41 0 0 $ring_y1
-tap psd psc $ring_x1 0 [expr {$ring_x1 + 0.41}] $ring_y1
-foreach x [list -0.205 [expr {$ring_x1 + 0.205}]] {
-    vwire li $x -0.205 [expr {$ring_y1 + 0.205}] 0.17
-    vwire m1 $x -0.205 [expr {$ring_y1 + 0.205}] 0.32
-}
+guard_ring 0 0 $ring_x1 $ring_y1
 
 # TRUNKS
 # vbp leaves at the top between the vss shields, which start on the ring

@@ -426,14 +426,7 @@ stack12 $da_x [dict get $lr ytop]
 set ring_x [expr {$load_width / 2.0 + 2.5}]
 set ring_y0 1.0
 set ring_y1 [expr {$top_y + 1.0}]
-tap psd psc [expr {-$ring_x - 0.41}] [expr {$ring_y0 - 0.41}] [expr {$ring_x + 0.41}] $ring_y0
-tap psd psc [expr {-$ring_x - 0.41}] $ring_y1 [expr {$ring_x + 0.41}] [expr {$ring_y1 + 0.41}]
-tap psd psc [expr {-$ring_x - 0.41}] $ring_y0 [expr {-$ring_x}] $ring_y1
-tap psd psc $ring_x $ring_y0 [expr {$ring_x + 0.41}] $ring_y1
-foreach x [list [expr {-$ring_x - 0.205}] [expr {$ring_x + 0.205}]] {
-    vwire li $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.17
-    vwire m1 $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.32
-}
+guard_ring [expr {-$ring_x}] $ring_y0 $ring_x $ring_y1
 stack12 $vss_x [expr {$ring_y0 - 0.205}]
 
 # Mirror dummy gates to the ring, off da and db

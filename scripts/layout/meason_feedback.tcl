@@ -32,14 +32,7 @@ set ring_x0 [expr {$rf_x - $rf_half_w - 2.0}]
 set ring_x1 [expr {$cf_x + $cf_half_w + 2.0}]
 set ring_y0 [expr {$rf_y - $rf_half_h - 2.0}]
 set ring_y1 [expr {$rf_y + $rf_half_h + 2.0}]
-tap psd psc [expr {$ring_x0 - 0.41}] [expr {$ring_y0 - 0.41}] [expr {$ring_x1 + 0.41}] $ring_y0
-tap psd psc [expr {$ring_x0 - 0.41}] $ring_y1 [expr {$ring_x1 + 0.41}] [expr {$ring_y1 + 0.41}]
-tap psd psc [expr {$ring_x0 - 0.41}] $ring_y0 $ring_x0 $ring_y1
-tap psd psc $ring_x1 $ring_y0 [expr {$ring_x1 + 0.41}] $ring_y1
-foreach x [list [expr {$ring_x0 - 0.205}] [expr {$ring_x1 + 0.205}]] {
-    vwire li $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.17
-    vwire m1 $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.32
-}
+guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
 set ring_top [expr {$ring_y1 + 0.205}]
 set ring_bot [expr {$ring_y0 - 0.205}]
 

@@ -74,14 +74,7 @@ proc tgate {nw nnf pw pnf} {
     set ring_x1 [expr {$well_x1 + 0.6}]
     set ring_y0 -1.0
     set ring_y1 [expr {$wmax + 1.6}]
-    tap psd psc [expr {$ring_x0 - 0.41}] [expr {$ring_y0 - 0.41}] [expr {$ring_x1 + 0.41}] $ring_y0
-    tap psd psc [expr {$ring_x0 - 0.41}] $ring_y1 [expr {$ring_x1 + 0.41}] [expr {$ring_y1 + 0.41}]
-    tap psd psc [expr {$ring_x0 - 0.41}] $ring_y0 $ring_x0 $ring_y1
-    tap psd psc $ring_x1 $ring_y0 [expr {$ring_x1 + 0.41}] $ring_y1
-    foreach x [list [expr {$ring_x0 - 0.205}] [expr {$ring_x1 + 0.205}]] {
-        vwire li $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.17
-        vwire m1 $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.32
-    }
+    guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
     set left [expr {$ring_x0 - 0.41}]
     set right [expr {$ring_x1 + 0.41}]
     set bottom [expr {$ring_y0 - 0.41}]

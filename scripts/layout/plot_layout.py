@@ -1,5 +1,8 @@
+import os
 import sys
+import tempfile
 
+import klayout.db as db
 import klayout.lay as lay
 
 # Implants, markers and cuts only clutter a picture of the whole core
@@ -21,7 +24,32 @@ COLOURS = {
 }
 
 
+# Several cells side by side, bottoms aligned, with a gap of a tenth of the tallest
+def side_by_side(files, out):
+    layout = db.Layout()
+    top = layout.create_cell("leaves")
+    x = 0.0
+    cells = []
+    for path in files:
+        part = db.Layout()
+        part.read(path)
+        cell = layout.create_cell(part.top_cell().name)
+        cell.copy_tree(part.top_cell())
+        cells.append(cell)
+    gap = 0.1 * max(cell.dbbox().height() for cell in cells)
+    for cell in cells:
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + gap
+    layout.write(out)
+
+
 def main(gds, png, width=1100):
+    files = gds.split(",")
+    if len(files) > 1:
+        handle, gds = tempfile.mkstemp(suffix=".gds")
+        os.close(handle)
+        side_by_side(files, gds)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -45,6 +73,8 @@ def main(gds, png, width=1100):
     box = view.active_cellview().cell.dbbox()
     height = int(width * box.height() / box.width()) + 20
     view.save_image(png, width, height)
+    if len(files) > 1:
+        os.remove(gds)
 
 
 if __name__ == "__main__":

@@ -68,6 +68,18 @@ proc tap {tap contact x0 y0 x1 y1 {metal 1}} {
     }
 }
 
+# Substrate guard ring on vss just outside the box x0 y0 x1 y1, with li and m1 up its sides
+proc guard_ring {x0 y0 x1 y1} {
+    tap psd psc [expr {$x0 - 0.41}] [expr {$y0 - 0.41}] [expr {$x1 + 0.41}] $y0
+    tap psd psc [expr {$x0 - 0.41}] $y1 [expr {$x1 + 0.41}] [expr {$y1 + 0.41}]
+    tap psd psc [expr {$x0 - 0.41}] $y0 $x0 $y1
+    tap psd psc $x1 $y0 [expr {$x1 + 0.41}] $y1
+    foreach x [list [expr {$x0 - 0.205}] [expr {$x1 + 0.205}]] {
+        vwire li $x [expr {$y0 - 0.205}] [expr {$y1 + 0.205}] 0.17
+        vwire m1 $x [expr {$y0 - 0.205}] [expr {$y1 + 0.205}] 0.32
+    }
+}
+
 # FINGER ROW
 # Horizontal diffusion, vertical gates. sdnets has one net per source or drain strip and
 # gnets one per gate: the net of the top strap, of the bottom strap, D for a dummy tied
