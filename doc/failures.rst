@@ -131,8 +131,29 @@ Supply rejection with the wells on vdd
    With the pair's wells on vdd the supply rejection at 1 kHz fell to 56.1 dB at ss_cold and
    59.1 dB at ss_hot (stretch 60), since vdd reaches both pair devices through the body and
    the tail device keeps only 0.19 V at ss_cold. Wells on the tail gave 60.8 and 65.6 dB, but
-   10.71 nV/rtHz at fs_hot and a larger plateau error there. The wells stay on vdd for now, and
-   the stretch row is missed at ss_cold and ss_hot.
+   10.71 nV/rtHz at fs_hot and a larger plateau error there. The wells stayed on vdd, and the
+   stretch row was missed at ss_cold and ss_hot. This was the first of three attempts.
+
+Supply rejection, second attempt: wells on the tail with a lower second-stage gate
+   The second stage was made three times wider for the follower's margin (below), which lowers
+   its gate and so db, and leaves the pair more drain-source voltage. With the wells then on
+   the tail, the extracted core gave 61.4 (ss_cold), 65.5 (ss_hot), 71.0 (ff_hot), 62.8
+   (fs_hot) and 70.2 dB (tt) at the mid-scale code. Every row held at the five corners (op-amp
+   noise 10.89 nV/rtHz at fs_hot, settling 3.47 us at ss_cold), the electrode's shift under
+   20 uA fell to 0.46 mV at fs_hot and 0.24 mV at the low-passive crossings, and the follower
+   kept at least 59.2 deg. At the codes that mismatch reaches the figure moves with the code,
+   because every DAC unit follows the supply through the bias reference (2.5% per 100 mV at
+   ss_cold on the bias bench): code 40 gave 55.0 dB at ss_cold, 60.2 at ss_hot and 60.8 at
+   fs_hot, and code 24 gave 65.4 to 86.1 dB. This attempt is drawn into the core, so the psrr
+   row is met at the mid-scale code, and the miss at code 40 is listed in signoff/pending.
+
+Supply rejection, third attempt: a tail with a lower saturation voltage
+   The reference PMOS, M5 and M7 were made twice as wide, so that every source on vbp runs at a
+   lower overdrive, and the DAC units were halved in length (7 um) to keep the LSB (0.185 mV at
+   ss_cold). On the schematic this gave 61.3 and 54.8 dB at ss_cold and 58.8 and 57.3 dB at
+   fs_hot, at codes 32 and 40, against 61.3, 55.0, 63.3 and 61.1 dB for the second attempt in
+   the same runs. With the units kept at 14.3 um the LSB halved to 0.088 mV, which leaves only
+   3 mV of trim range, and code 40 reached 57.8 dB at ss_cold. It was not drawn.
 
 Follower margin on the extracted core
    With the core drawn and extracted (capacitance only), the follower's phase margin in the loop
@@ -197,6 +218,34 @@ Pair grown into the second stage
    The longer input pair (L = 2.5 um) is about 120 um wide and would have overlapped the second
    stage, Rz, Cc and the out and vss trunks at their fixed places. Those places are now set from
    the pair's trunks.
+
+Drawn leaves
+------------
+
+Reference resistor folded too long
+   Twelve strips of 312/12 um came out about 4% high, because each strip adds the resistance of
+   its head (about 221 Ohm). Strips of 24.89 um keep 72.1 kOhm at tt, within 0.1% of the single
+   strip at 0, 27 and 70 C.
+
+Dummy tie on a one-gate island
+   The row procedure ties a dummy's gate to the first strip of the row even at its right end,
+   which put the tie 0.085 um from the next gate strap's local interconnect in the bias. The
+   bias draws its dummies with a pad of their own and ties each to its outer strip.
+
+Gate strap shorter than its end contacts
+   A gate strap that ended at the outer gate edges broke licon.8, li.5 and met1.4 in the
+   switches, because a 0.17 um poly contact is wider than a 0.15 um gate. The strap now runs
+   0.08 um past the end contacts.
+
+Strip metal too wide at the shortest gate
+   At L = 0.15 um the 0.29 um strips of the switches have a 0.44 um pitch, and the 0.36 um strip
+   metal of the core's row procedure breaks metal 1 spacing there. The switches' rows use
+   0.23 um strip metal, the least that encloses the contact.
+
+Shared switch file missing from the build
+   A recipe-less pattern rule does not add its prerequisite to another pattern rule, so an edit
+   of the shared transmission-gate file rebuilt no switch. The prerequisite is now written on
+   the switches' targets.
 
 Comparator and switches
 -----------------------
@@ -286,6 +335,19 @@ Follower bench with stand-ins
    where the loop bench read 42.2 deg. It now carries the channel's four switches in their reset
    phase, the feedback network, the comparator and the Randles electrode, and agrees with the
    loop bench's follower within 0.03 deg.
+
+Follower margin kept for the macro's wiring
+   With the dummies on the rails and the wider sw_fol, the follower still read 47.0 deg at
+   ff_hot and 45.9 deg at ss, 70 C with low passives on the extracted core. Doubling sw_fol
+   again gained under 0.5 deg, so the switch's pole with the pair's gate is not the limit.
+   Above the nulling zero the crossover is set by gm1 times Rz into the output pole, so a
+   second stage twice as wide alone raised the crossover from 18.9 to 25.4 MHz at ff_hot and
+   lost 3.8 deg there. A second stage three times wider (W = 39 um in six fingers) with Rz
+   shortened from 30 to 20 um (about 4.8 kOhm) gave 52.9 to 70.5 deg on the extracted core at
+   the five corners and seven crossings, with the slowest settling edge at 3.59 us (ss_cold).
+   The second attempt at supply rejection then lifted it to 59.2 deg or more with the switches
+   extracted too. A fourth Miller unit was not used, since it slowed the settling to 5.09 us
+   before.
 
 Model
 -----
