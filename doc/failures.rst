@@ -152,8 +152,8 @@ Supply rejection, third attempt: a tail with a lower saturation voltage
    lower overdrive, and the DAC units were halved in length (7 um) to keep the LSB (0.185 mV at
    ss_cold). On the schematic this gave 61.3 and 54.8 dB at ss_cold and 58.8 and 57.3 dB at
    fs_hot, at codes 32 and 40, against 61.3, 55.0, 63.3 and 61.1 dB for the second attempt in
-   the same runs. With the units kept at 14.3 um the LSB halved to 0.088 mV, which leaves only
-   3 mV of trim range, and code 40 reached 57.8 dB at ss_cold. It was not drawn.
+   the same runs. With the units kept at 14.3 um the LSB halved to 0.088 mV, which leaves a
+   trim range of only -3.3 to +2.2 mV, and code 40 reached 57.8 dB at ss_cold. It was not drawn.
 
 Follower margin on the extracted core
    With the core drawn and extracted (capacitance only), the follower's phase margin in the loop
