@@ -7,8 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Netlist behind each bench's figures. meason_core is drawn, so every bench that holds it
-# simulates its extraction while the other blocks stay schematic.
+# Netlist behind each bench's figures. Every analog block is drawn, so every analog bench
+# simulates the blocks' extractions, joined by the channel's schematic.
 SOURCES = {
     "chain": "extracted",
     "offset": "extracted",
@@ -17,7 +17,7 @@ SOURCES = {
     "loop": "extracted",
     "step": "extracted",
     "psrr": "extracted",
-    "bias": "schematic",
+    "bias": "extracted",
     "model": "model",
     "logic": "RTL and gates",
     "flow": "routed",
