@@ -31,7 +31,7 @@ TARGETS = [
     ("tgate.ron_sense_ohm", None, 1000, "sw_sense on resistance"),
     ("tgate.ron_fol_ohm", None, 1000, "sw_fol on resistance"),
     ("tgate.ron_cal_ohm", None, 2000, "sw_cal on resistance"),
-    ("loop.pm_fol_deg", 45, None, "follower phase margin"),
+    ("loop.pm_fol_deg", 48, None, "follower phase margin, with reserve for the macro"),
     ("step.elec_shift_mv", None, 1.0, "electrode error under current"),
 ]
 
