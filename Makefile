@@ -31,7 +31,7 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -o $@ -s meason_sar_cosim $(RTL)
 
 # Drawn blocks, one script a cell, each sourcing scripts/layout/primitives.tcl
-LAYOUT_CELLS := meason_core
+LAYOUT_CELLS := meason_core meason_comp
 GDS      := $(BUILD)/gds/meason_core.gds
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

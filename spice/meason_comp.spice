@@ -6,8 +6,11 @@
 * inn, which moves a few mV behind its 1 kOhm source while the decision forms and shows up as
 * several mV of systematic offset. The slow tail keeps that under 0.3 mV.
 XMtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off while strobe is low, so no idle current
-XMinp xm inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 um2, a modest gate for little kickback
-XMinn xp inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Each input device is two 1 um fingers in a cross-coupled quad, 2 um by 0.5 um in all.
+XMinp1 xm inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um2 a side, a modest gate for little kickback
+XMinp2 xm inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMinn1 xp inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMinn2 xp inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMnm outm outp xm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMnp outp outm xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMpm outm outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -43,11 +46,4 @@ XMqb4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.121
 XMon cmp qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ a few hundred ps into 5 fF
 XMop cmp qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 as=0.377 ad=0.377 ps=3.18 pd=3.18
 
-* WIRE LOAD
-Cwire_inp inp vss 3f
-Cwire_inn inn vss 3f
-Cwire_strobe strobe vss 3f
-Cwire_outm outm vss 1f
-Cwire_outp outp vss 1f
-Cwire_cmp cmp vss 3f $ run to the search logic
 .ends
