@@ -73,7 +73,7 @@ set inn_pad_y 8.35
 set nband_y   9.0
 set cross_y   {10.65 11.15}
 set pband_y   11.5
-set vdd_y     12.0
+set vdd_y     12.3
 set jog_y     12.9
 set rst_y     13.4
 set rstx_y    15.12
@@ -113,7 +113,6 @@ vwire m1 0 [expr {$row_a_y + $in_w - 0.04}] [expr {$row_b_y + 0.04}] 0.36
 
 # Pads of row A stand off the tail link
 foreach side {-1 1} {
-    set net [pick $side {inp inn}]
     set xp [sx $side [expr {$quad_gx + 0.4}]]
     gate_pad [sx $side $quad_gx] $in_l $row_a_y $xp $pad_a_y
     hwire m1 $xp [sx $side $in_x] $pad_a_y 0.36
@@ -191,7 +190,6 @@ set inv_gx [expr {$inv_x + $cross_pitch / 2.0}]
 set inv_outer [expr {$inv_x + $cross_pitch}]
 foreach side {-1 1} {
     set out [pick $side {set reset}]
-    set in [pick $side {outm outp}]
     set x0 [expr {$side < 0 ? -$inv_x1 : $inv_x0}]
     set nets [expr {$side < 0 ? [list vss $out] : [list $out vss]}]
     set pnets [expr {$side < 0 ? [list vdd $out] : [list $out vdd]}]
@@ -223,9 +221,10 @@ vwire m1 $inv_x [expr {$inn_pad_y - 0.18}] [expr {$pband_y + $inv_pw - 0.04}] 0.
 via1 $inv_x $inn_pad_y
 
 # VDD STRAP
-# Over the PMOS band, with the reset row's middle strip dropped onto it
-hwire m2 [expr {-$inv_outer - 0.18}] [expr {$edge_x + 0.19}] $vdd_y 0.36
-via2 $edge_x $vdd_y
+# Over the PMOS band, with the reset row's middle strip dropped onto it. It ends on the
+# latch's vdd strip, which rises to the rail.
+hwire m2 [expr {-$inv_outer - 0.18}] [expr {$latch_x + 1.8}] $vdd_y 0.36
+via1 [expr {$latch_x + 1.8}] $vdd_y
 
 # RESET DEVICES
 # Both rows share one strobe strap between them.
@@ -250,14 +249,21 @@ vwire m1 0 $vdd_y [expr {$rst_y + 0.04}] 0.36
 via1 0 $vdd_y
 vwire m1 0 [expr {$rstx_y + $rst_w - 0.04}] $rail_y 0.36
 
-# Strobe from the tail gate up the left edge to the strap
+# Strobe from the tail gate up both edges to the strap. The right trunk and its stub under
+# the quad mirror the left feed, so that strobe couples about equally into xm and xp, and
+# into inp and inn. Without them the extracted trip point moved by 0.5 mV.
 set strap_y [dict get $rst ytop]
 via1 $tail_gx 0.95
-hwire m2 [expr {-$edge_x}] $tail_gx 0.95 0.36
-via2 [expr {-$edge_x}] 0.95
-via1 [expr {$rstx_x0 + $wide_sdw + 0.2}] $strap_y
-hwire m2 [expr {-$edge_x}] [expr {$rstx_x0 + $wide_sdw + 0.2}] $strap_y 0.36
-via2 [expr {-$edge_x}] $strap_y
+foreach side {-1 1} {
+    set xe [sx $side $edge_x]
+    set xv [sx $side [expr {-$rstx_x0 - $wide_sdw - 0.2}]]
+    hwire m2 $xe [sx $side [expr {-$tail_gx}]] 0.95 0.36
+    via2 $xe 0.95
+    via1 $xv $strap_y
+    hwire m2 $xe $xv $strap_y 0.36
+    via2 $xe $strap_y
+    vwire m3 $xe 0.95 $strap_y 0.3
+}
 
 # SR LATCH
 # Two NOR gates on shared poly. PMOS strips q q1 vdd qb1 qb over NMOS strips vss q vss qb
@@ -292,7 +298,8 @@ via1 $q_pad $level_c
 via1 $s0 $level_c
 hwire m2 $s0 $q_pad $level_c 0.36
 
-# Inputs: reset under the NMOS band from the left, set down from the line over the top
+# Inputs on the heights of the quad's upper pads: reset from the left under the NMOS band,
+# set down from its line over the top
 via1 $g_reset $inn_pad_y
 hwire m2 $inv_x $g_reset $inn_pad_y 0.36
 vwire m3 $set_x $inp_pad_y $jog_y 0.3
@@ -328,8 +335,7 @@ set well_x0 -5.0
 set well_x1 [expr {[dict get $out_p x1] + 0.35}]
 r nwell $well_x0 [expr {$pband_y - 1.1}] $well_x1 [expr {$rail_y + 0.6}]
 tap nsd nsc [expr {$well_x0 + 0.2}] [expr {$rail_y - 0.205}] [expr {$well_x1 - 0.2}] [expr {$rail_y + 0.205}]
-stack12 $edge_x $rail_y
-vwire m3 $edge_x $vdd_y $rail_y 0.3
+stack12 0 $rail_y
 
 # GUARD RING
 tap psd psc [expr {$ring_x0 - 0.41}] [expr {$ring_y0 - 0.41}] [expr {$ring_x1 + 0.41}] $ring_y0
@@ -349,11 +355,10 @@ foreach side {-1 1} {
 }
 vwire m3 [expr {-$in_x}] 1.0 $inp_pad_y 0.3
 vwire m3 $in_x 1.0 $inn_pad_y 0.3
-vwire m3 [expr {-$edge_x}] 0.95 $strap_y 0.3
 
 # PORTS
 lappend port_pins \
-    vdd    [list m3 $edge_x $rail_y] \
+    vdd    [list m3 0 $rail_y] \
     vss    [list m3 $vss_x [expr {$ring_y0 - 0.205}]] \
     inp    [list m3 [expr {-$in_x}] 1.2] \
     inn    [list m3 $in_x 1.2] \
