@@ -71,7 +71,7 @@ set row_b_y   6.1
 set inp_pad_y 7.75
 set inn_pad_y 8.35
 set nband_y   9.0
-set cross_y   {10.65 11.15}
+set cross_y   {10.6 11.15}
 set pband_y   11.5
 set vdd_y     12.3
 set jog_y     12.9
@@ -147,6 +147,7 @@ via2 $xm_x $z3
 # CROSS-COUPLED PAIRS
 # Each side is an inverter: NMOS under PMOS on one poly gate, outm or outp on the inner
 # strips. The gate pads stand outboard of the inner column and reach across on m2.
+lassign $cross_y cross_lo cross_hi
 set cross_pitch [expr {$short_sdw + $cross_l}]
 set inner_x 0.6
 set cross_gx [expr {$inner_x + $cross_pitch / 2.0}]
@@ -164,15 +165,14 @@ foreach side {-1 1} {
 
     set gxs [sx $side $cross_gx]
     set pad_x [sx $side [expr {$cross_gx + 0.35}]]
-    set pad_y [lindex $cross_y [expr {$side > 0}]]
     r poly [expr {$gxs - $cross_l / 2.0}] [expr {$nband_y + $cross_w}] [expr {$gxs + $cross_l / 2.0}] $pband_y
-    gate_pad $gxs $cross_l [expr {$nband_y + $cross_w}] $pad_x $pad_y
-    via1 $pad_x $pad_y
+    gate_pad $gxs $cross_l [expr {$nband_y + $cross_w}] $pad_x $cross_hi
+    via1 $pad_x $cross_hi
 
     # Inner column from the NMOS drain up to the jog to the reset device
     set xi [sx $side $inner_x]
     vwire m1 $xi [expr {$nband_y + 0.04}] [expr {$jog_y + 0.18}] 0.36
-    via1 $xi [lindex $cross_y [expr {$side < 0}]]
+    via1 $xi $cross_lo
 
     # Sources to the xm and xp trunks, and the PMOS sources to vdd
     set xo [sx $side $outer_x]
@@ -198,19 +198,29 @@ foreach side {-1 1} {
 
     set gxs [sx $side $inv_gx]
     set pad_x [sx $side [expr {$inv_gx + 0.35}]]
-    set pad_y [lindex $cross_y [expr {$side < 0}]]
     r poly [expr {$gxs - $short_l / 2.0}] [expr {$nband_y + $inv_nw}] [expr {$gxs + $short_l / 2.0}] $pband_y
-    gate_pad $gxs $short_l [expr {$nband_y + $inv_nw}] $pad_x $pad_y
-    via1 $pad_x $pad_y
+    gate_pad $gxs $short_l [expr {$nband_y + $inv_nw}] $pad_x $cross_lo
+    via1 $pad_x $cross_lo
 
     # Source columns: vss down to the ring, vdd on the m2 strap
     set xo [sx $side $inv_outer]
     vwire m1 $xo [expr {$ring_y0 - 0.2}] [expr {$nband_y + 0.1}] 0.36
     via1 $xo $vdd_y
 }
-# Cross lines: each output reaches the far cross gate and its own inverter
-hwire m2 [sx -1 [expr {$cross_gx + 0.35}]] [expr {$inv_gx + 0.35}] [lindex $cross_y 0] 0.36
-hwire m2 [sx -1 [expr {$inv_gx + 0.35}]] [expr {$cross_gx + 0.35}] [lindex $cross_y 1] 0.36
+# Cross lines: each output runs low to its own inverter and high to the far cross gate,
+# so outm and outp are mirror images but for the crossing on the axis. There outm steps up
+# on m2 and outp bridges over it on m3.
+set cross_pad [expr {$cross_gx + 0.35}]
+set inv_pad [expr {$inv_gx + 0.35}]
+hwire m2 [expr {-$inv_pad}] 0 $cross_lo 0.36
+vwire m2 0 $cross_lo $cross_hi 0.36
+hwire m2 0 $cross_pad $cross_hi 0.36
+hwire m2 $inner_x $inv_pad $cross_lo 0.36
+via2 $inner_x $cross_lo
+vwire m3 $inner_x $cross_lo $cross_hi 0.5
+hwire m3 [expr {-$inner_x}] $inner_x $cross_hi 0.5
+via2 [expr {-$inner_x}] $cross_hi
+hwire m2 [expr {-$cross_pad}] [expr {-$inner_x}] $cross_hi 0.36
 
 # set goes over the top of the PMOS band, reset under the NMOS band
 vwire m1 [expr {-$inv_x}] [expr {$nband_y + 0.04}] [expr {$jog_y + 0.18}] 0.36
