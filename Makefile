@@ -31,8 +31,8 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -o $@ -s meason_sar_cosim $(RTL)
 
 # Drawn blocks, one script a cell, each sourcing scripts/layout/primitives.tcl
-LAYOUT_CELLS := meason_core meason_bias meason_feedback meason_tgate_in meason_tgate_sense meason_tgate_fol \
-  meason_tgate_cal
+LAYOUT_CELLS := meason_core meason_bias meason_comp meason_feedback meason_tgate_in meason_tgate_sense \
+  meason_tgate_fol meason_tgate_cal
 GDS      := $(BUILD)/gds/meason_core.gds
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
