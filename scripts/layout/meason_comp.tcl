@@ -348,14 +348,7 @@ tap nsd nsc [expr {$well_x0 + 0.2}] [expr {$rail_y - 0.205}] [expr {$well_x1 - 0
 stack12 0 $rail_y
 
 # GUARD RING
-tap psd psc [expr {$ring_x0 - 0.41}] [expr {$ring_y0 - 0.41}] [expr {$ring_x1 + 0.41}] $ring_y0
-tap psd psc [expr {$ring_x0 - 0.41}] $ring_y1 [expr {$ring_x1 + 0.41}] [expr {$ring_y1 + 0.41}]
-tap psd psc [expr {$ring_x0 - 0.41}] $ring_y0 $ring_x0 $ring_y1
-tap psd psc $ring_x1 $ring_y0 [expr {$ring_x1 + 0.41}] $ring_y1
-foreach x [list [expr {$ring_x0 - 0.205}] [expr {$ring_x1 + 0.205}]] {
-    vwire li $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.17
-    vwire m1 $x [expr {$ring_y0 - 0.205}] [expr {$ring_y1 + 0.205}] 0.32
-}
+guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
 set vss_x -1.5
 stack12 $vss_x [expr {$ring_y0 - 0.205}]
 
