@@ -134,14 +134,15 @@ foreach side {-1 1} {
     hwire m2 $xs [sx $side $xm_x] $z1 0.36
     via2 [sx $side $xm_x] $z1
 }
-vwire m1 $quad_sx [expr {$z2 - 0.18}] [expr {$row_b_y + 0.04}] 0.36
-vwire m1 [expr {-$quad_sx}] [expr {$z3 - 0.18}] [expr {$row_b_y + 0.04}] 0.36
+foreach side {-1 1} {
+    vwire m1 [sx $side $quad_sx] [expr {$z2 - 0.18}] [expr {$row_b_y + 0.04}] 0.36
+    vwire m2 [sx $side $xm_x] $z1 $z2 0.38
+}
 via1 $quad_sx $z2
 via1 [expr {-$quad_sx}] $z3
 hwire m2 [expr {-$xm_x}] $quad_sx $z2 0.36
 hwire m2 [expr {-$quad_sx}] $xm_x $z3 0.36
 via2 [expr {-$xm_x}] $z2
-vwire m2 [expr {-$xm_x}] $z1 $z2 0.38
 via2 $xm_x $z3
 
 # CROSS-COUPLED PAIRS
