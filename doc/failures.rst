@@ -247,6 +247,25 @@ Shared switch file missing from the build
    of the shared transmission-gate file rebuilt no switch. The prerequisite is now written on
    the switches' targets.
 
+Strobe fed from one side of the comparator
+   With strobe brought up the left edge only, it coupled 0.49 fF into xm and 0.27 fF into xp,
+   and the extracted comparator tripped at 1.6 mV against 0.1 mV on its schematic. The strobe
+   trunk now runs up both edges with mirrored stubs (1.1 mV).
+
+Comparator cross lines at different heights
+   The lines that cross outm and outp over to the opposite gates ran at different heights, and
+   outm's sat nearer the PMOS band with about 0.3 fF more to vdd. They are now mirror images
+   that cross on the axis, outm stepping up on m2 and outp bridging on m3 (0.6 mV).
+
+Via pads too close on the xm trunk
+   Two via2 pads on tracks 0.5 um apart left 0.12 um of metal 2 between them (met2.2). They are
+   joined by a metal 2 strip.
+
+Trip deck voided by its own measure
+   The decision-time measure of the trip deck began after cmp's edge, so it failed and signoff
+   voided the run. Its window now starts after the first strobe falls. A 0.1 ns time step cost
+   about 35 s of CPU a run; 1 ns gives the same trip point as 0.2 ns in 4 to 6 s.
+
 Comparator and switches
 -----------------------
 
