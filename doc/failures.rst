@@ -257,6 +257,14 @@ Comparator cross lines at different heights
    outm's sat nearer the PMOS band with about 0.3 fF more to vdd. They are now mirror images
    that cross on the axis, outm stepping up on m2 and outp bridging on m3 (0.6 mV).
 
+Input drains crossing at different depths
+   In the input quad one far drain column dropped to the upper crossing line and the other to
+   the lower one, and only one trunk carried the metal 2 jog, so xm and xp still saw unequal
+   wiring. The extracted comparator then decided wrongly on +-0.3 mV at all five corners of
+   `signoff sim signoff/meason.toml comp`. Both far columns now drop to the lower crossing
+   and both trunks carry the jog: that bench decides both signs correctly at all five corners,
+   in 7.9 ns (ff_hot) to 21.3 ns (ss_cold) on the extracted comparator.
+
 Via pads too close on the xm trunk
    Two via2 pads on tracks 0.5 um apart left 0.12 um of metal 2 between them (met2.2). They are
    joined by a metal 2 strip.

@@ -8,10 +8,10 @@ set_timing_derate -early 0.95
 
 # COMPARATOR
 # cmp is launched by the falling edge that raises strobe and is captured on the next rising
-# edge. 20.73 ns is the comparator's decision time at ss_cold, the worst of the five corners
+# edge. 21.28 ns is the comparator's decision time at ss_cold, the worst of the five corners
 # in `signoff sim signoff/meason.toml comp` on the extracted comparator. 2 ns is added for
 # strobe's own flop and the kit buffer ahead of the comparator.
-set_input_delay -clock clk -clock_fall -max 22.8 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -max 23.3 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
 
 # OTHER INPUTS
