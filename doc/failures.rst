@@ -376,6 +376,15 @@ Follower margin kept for the macro's wiring
    extracted too. A fourth Miller unit was not used, since it slowed the settling to 5.09 us
    before.
 
+Unity-gain frequency under the crossings' target
+   The shorter nulling resistor lowered the op-amp's open-loop unity-gain frequency with 2 pF
+   (bench opnoise) to 8.96 MHz at ss_cold and 7.98 MHz at sf, 0 C with high passives, under
+   the 10 MHz that the crossings table asks. On the schematic at that crossing, L = 20 um gives
+   8.76 MHz and L = 30 um 23.8 MHz, so the loss is the zero's lift near crossover, not gm1/Cc.
+   The plan's figure at ss_hot holds (12.67 MHz), the slowest settling edge is 3.79 us, and the
+   follower's margin needs the shorter resistor, so it stays, and the figure is listed in
+   signoff/pending.
+
 Model
 -----
 
