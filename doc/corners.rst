@@ -2,9 +2,11 @@ Corners and mismatch
 ====================
 
 The channel is signed off at five corners, each with vcm at half the supply. The op-amp and trim
-DAC (meason_core) are drawn and extracted with capacitance only, and the bias, comparator,
-switches and feedback network are simulated from their schematics with estimated wire loads.
-Every figure on this page comes from that mix, unless it is marked schematic.
+DAC (meason_core), the bias, the comparator, the four switches and the feedback network are drawn
+and extracted with capacitance only; the kit cells come from their SPICE netlists, and the routes
+between the blocks are estimated wire loads in meason_channel.spice until the channel macro is
+drawn. Every figure on this page comes from that mix, on commit b51fa05 (the sources of this
+revision but for documents, tables and pictures), unless it is marked schematic.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +46,8 @@ Locked corners
 --------------
 
 The rows of the specification are in the README. The table below holds figures that no row
-judges but the plan sets a target for, from plain runs of each bench at each corner
-(``signoff sim signoff/meason.toml BENCH --corner NAME``) with vcm decoupled at the core.
+judges but the plan sets a target for, from the plain runs of each bench at each corner in
+``signoff run signoff/meason.toml`` (the chain's plain run, besides its seeds).
 
 .. list-table::
    :header-rows: 1
@@ -58,58 +60,75 @@ judges but the plan sets a target for, from plain runs of each bench at each cor
      - fs_hot
      - Target
    * - Follower phase margin (deg), loop bench
-     - 56.2
-     - 62.6
-     - 57.2
-     - 47.0
-     - 55.4
-     - at least 45 at ss_cold
+     - 67.7
+     - 70.0
+     - 70.7
+     - 60.0
+     - 69.0
+     - at least 48, a reserve for the macro's wiring
    * - Loop gain at DC (dB), run mode
-     - 73.2
-     - 71.4
-     - 72.1
-     - 74.3
-     - 71.5
+     - 76.0
+     - 73.8
+     - 74.8
+     - 77.6
+     - 73.9
      -
    * - Electrode shift under 20 uA (mV), step bench
-     - 0.40
-     - 0.59
-     - 0.54
-     - 0.30
-     - 0.61
+     - 0.28
+     - 0.44
+     - 0.38
+     - 0.20
+     - 0.47
      - under 1
    * - Slowest settling edge (us), step bench
-     - 0.47
-     - 3.05
-     - 1.60
-     - 0.33
-     - 0.46
+     - 0.34
+     - 3.48
+     - 2.42
+     - 0.31
+     - 1.93
      - row: at most 10
    * - Supply current after calibration (uA), chain
-     - 135.4
-     - 92.7
-     - 124.0
-     - 212.5
-     - 131.9
+     - 137.0
+     - 94.4
+     - 125.9
+     - 214.8
+     - 133.0
      - row at tt: at most 160
    * - Final trim code, chain
-     - 32
-     - 30
-     - 33
-     - 35
+     - 36
      - 34
+     - 37
+     - 39
+     - 41
      -
-   * - Supply rejection at 1 kHz (dB), psrr bench
-     - 62.4
-     - 56.2
-     - 59.1
-     - 64.9
-     - 62.6
+   * - Op-amp unity-gain frequency with 2 pF, open loop (MHz), opnoise bench
+     - 15.2
+     - 8.96
+     - 12.7
+     - 23.9
+     - 14.1
+     - at least 10 at ss_hot
+   * - Supply rejection at 1 kHz (dB), psrr bench, mid-scale code
+     - 70.2
+     - 61.5
+     - 65.5
+     - 70.9
+     - 62.8
+     - stretch: at least 60
+   * - Supply rejection at 1 kHz (dB), psrr bench, code 40
+     - 64.6
+     - 55.0
+     - 60.2
+     - 67.0
+     - 60.8
      - stretch: at least 60
 
-The follower's margin is lowest at ff_hot, where its crossover is highest (18.9 MHz). The chain
-calibrates there: the plain run ends at code 35 with 0.030 mV of residual offset, and three
-mismatch seeds (``--samples 3``) with at most 0.102 mV.
+The follower's margin is lowest at ff_hot, where its crossover is highest (16.3 MHz). The chain
+calibrates there: the plain run ends at code 39 with 0.079 mV of residual offset. The supply
+rejection at code 40 comes from ``signoff sim signoff/meason.toml psrr --at code=24,40``; code 24
+gives 65.4 to 85.8 dB. The unity-gain frequency is under the crossings' 10 MHz at ss_cold, since
+the nulling resistor that the follower needs gives less lift near crossover (Design failures,
+"Unity-gain frequency under the crossings' target").
 
 Crossings
 ---------
@@ -121,16 +140,19 @@ with high passives at 0 C and at 70 C (1.62 V). scripts/crossings_table.py judge
 against the specification's row or the plan's design target and writes the table below. The
 chain was not run at the crossings.
 
-- Every row that the crossing benches measure is met at every crossing: op-amp noise at most
-  10.55 nV/rtHz (sf, 70 C), input current noise at most 0.694 nA, phase margin at least 70.8
-  deg, settling at most 3.56 us and bias start-up at most 12.98 us.
-- The trim step is 0.201 and 0.202 mV at ff, 1.62 V, 70 C and ss, 70 C with low passives,
-  against the 0.2 mV design target. The residual budget grows by 1 uV.
-- The follower's phase margin is 45.9 to 50.8 deg at the three crossings with low passives,
-  where the Miller capacitor is smallest, and 57.3 to 65.4 deg at the others. It was 39.1 to
-  42.1 deg there before the dummy gates went to the rails, sw_fol was widened and vcm was
-  decoupled at the core (Design failures, "Calibration follower").
-- Supply rejection (stretch) misses 60 dB at four crossings, down to 52.9 dB at sf, 0 C.
+- Every binding row that the crossing benches measure is met at every crossing: op-amp noise at
+  most 10.57 nV/rtHz (sf, 70 C), input current noise at most 0.707 nA (ff, 1.62 V, 70 C), phase
+  margin at least 75.6 deg, settling at most 3.79 us (sf, 0 C) and bias start-up at most
+  12.90 us. The comparator decides both signs of +-0.3 mV at every crossing.
+- The trim step is 0.2071 and 0.2003 mV at ff, 1.62 V, 70 C and ss, 70 C with low passives,
+  against the 0.2 mV design target. The residual budget grows by under 4 uV.
+- The follower's phase margin is 59.2 to 60.8 deg at the three crossings with low passives,
+  where the Miller capacitor is smallest, and 71.5 to 72.9 deg at the others, against the 48
+  deg that keeps a reserve for the macro's wiring.
+- The op-amp's unity-gain frequency with 2 pF is 7.98 MHz at sf, 0 C, under the crossings' 10 MHz
+  target, and 11.6 to 21.9 MHz at the others.
+- Supply rejection (stretch) misses 60 dB at three crossings, down to 56.85 dB at ss, 0 C with
+  low passives.
 
 .. include:: crossings_table.rst
 
@@ -145,17 +167,23 @@ still take on each side.
 
 .. include:: montecarlo_table.rst
 
-- The untrimmed offset has a sigma of 0.30 to 0.31 mV and a systematic part from -0.63 mV
-  (ff_hot) to +0.32 mV (ss_cold). The trim range leaves at least 4.50 mV on each side, about 15
-  sigma.
-- The ten chain seeds at ff_hot end between codes 33 and 36 with at most 0.083 mV of residual
+- The untrimmed offset has a sigma of 0.31 to 0.34 mV and a systematic part from -1.72 mV
+  (fs_hot) to -0.35 mV (ss_cold) (plain runs of the offset bench). The trim range leaves at
+  least 3.12 mV on each side in the worst seed, about 9 sigma.
+- The ten chain seeds at ff_hot end between codes 38 and 40 with at most 0.125 mV of residual
   offset, and none ends at code 0 or 63.
+- In ``signoff run signoff/meason.toml`` the chain's 40 seeds at four corners end between codes
+  31 and 43, which is why the supply rejection is also given at code 40.
 
 Drift after trim
 ----------------
 
 The code is set once at power-up, so the offset then follows the temperature at a fixed code.
 ``signoff sim signoff/meason.toml offset --corner tt,ss_hot,ff_hot --samples 0 --at temp=0,27,70``
-gives the slope of the mid-scale offset from 0 to 70 C: -7.1 uV/K at tt, -7.2 uV/K at ss and
--7.8 uV/K at ff. A channel trimmed at 27 C and warmed to 70 C therefore moves by about 0.3 mV,
-which with the worst residual of 0.18 mV stays inside the 0.6 mV limit.
+gives the slope of the mid-scale offset from 0 to 70 C: -9.1 uV/K at tt, -8.6 uV/K at ss and
+-10.9 uV/K at ff. From 27 to 70 C the mid-scale offset moves by 0.41 mV at tt, 0.37 mV at ss
+and 0.50 mV at ff, so a channel trimmed at 27 C and warmed to 70 C can reach about 0.62 mV with
+the worst residual of 0.13 mV (make montecarlo at ff_hot), over the 0.6 mV that the
+specification holds after calibration. A recalibration (en low, then high) trims it again.
+With the wells on vdd the slope was -7.1 to -7.8 uV/K. ``make yield``, which
+gives the drift at the trimmed code, was not rerun on this revision.

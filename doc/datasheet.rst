@@ -100,9 +100,10 @@ ss_cold and ss_hot are ss at 1.62 V, 0 and 70 C with high resistors and capacito
 at 1.98 V, 70 C with low ones, and fs_hot is the kit's fs at 1.62 V, 70 C with high ones). The
 last column gives the netlist behind the figure:
 
-- extracted: the op-amp and trim DAC (meason_core) drawn and extracted with capacitance only,
-  the bias, comparator, switches, feedback network and kit cells from their schematics with
-  estimated wire loads.
+- extracted: the op-amp and trim DAC (meason_core), the bias, the comparator, the four switches
+  and the feedback network drawn and extracted with capacitance only, the kit cells from their
+  SPICE netlists, and estimated wire loads for the routes between the blocks until the channel
+  macro is drawn.
 - schematic: the block's schematic alone.
 - model: the model of doc/model.rst, fitted at the corner to block runs on the extracted core,
   against the channel's own .noise.
@@ -117,6 +118,10 @@ in run mode when its noise is measured, so they hold between calibrations.
 
 Typical curves
 --------------
+
+The curves below were made by ``make curves`` on a revision before the bias, comparator,
+switches and feedback network were drawn, and were not rerun on this one; the table above is
+from this revision.
 
 Every curve below comes from a bench run on the extracted core, made by ``make curves`` unless
 another command is named.
@@ -217,14 +222,16 @@ Drift after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The trim code is set once at power-up, so the offset then follows the temperature at a fixed
-code. ``make yield`` measures the drift of the mid-scale offset from the offset bench at 0 and
-70 C with 30 seeds a corner: -7.1 to -7.9 µV/K, mostly systematic (about 0.2 to 0.3 µV/K of
-sigma). In the model's Monte Carlo every power-up stays within 0.6 mV after a change of 35 K
-(0.46 mV at the 99.99% point), while a change of 70 K, the whole temperature range, leaves 85 to
-96% of power-ups inside the limit (doc/model.rst).
+code. Plain runs of the offset bench at 0, 27 and 70 C (doc/corners.rst, "Drift after trim")
+give -8.6 to -10.9 µV/K for the mid-scale offset with the pair's wells on the tail, so a channel
+trimmed at 27 C moves by up to 0.50 mV at 70 C (ff). The last ``make yield``, run before the
+wells moved to the tail and not rerun since, gave -7.1 to -7.9 µV/K, mostly systematic (about
+0.2 to 0.3 µV/K of sigma); in its Monte Carlo every power-up stayed within 0.6 mV after a change
+of 35 K, and a change of 70 K left 85 to 96% of power-ups inside the limit (doc/model.rst). With
+the steeper slope a change of 35 K moves the offset by up to 0.38 mV.
 
 The channel should therefore be calibrated again when the die temperature has moved by more
-than about 35 K since the last calibration. A pulse of en low for at least one clock does this.
+than about 30 K since the last calibration. A pulse of en low for at least one clock does this.
 ready and run fall at once, every switch opens so the electrode is isolated, and the bias stops.
 When en returns the bias restarts and the whole search runs again, and ready rises 68 clocks
 after en (logic bench), 68 µs at the 1 MHz clock. Calibration should be placed between
@@ -252,17 +259,21 @@ Design targets not met
 These figures of the design plan are not met. No row of the specification depends on them, and
 each stays listed in signoff/pending.
 
-- Supply rejection at 1 kHz (a stretch row, 60 dB) is 56.2 dB at ss_cold and 59.1 dB at
-  ss_hot, and 62.4 to 64.9 dB at the other corners. The input pair's wells sit on vdd, which
-  brings the supply to both pair devices through the body. Wells on the tail gave
-  more than 60 dB but raised the op-amp's noise at fs_hot (doc/failures.rst).
+- Supply rejection at 1 kHz (a stretch row, 60 dB) is 61.5 to 70.9 dB at the mid-scale code,
+  but 55.0 dB at ss_cold and 60.2 dB at ss_hot at code 40, which mismatch seeds reach, and 56.9
+  to 59.5 dB at three of the seven crossings. The pair's wells sit on the tail; what remains is
+  the supply reaching every DAC unit through the bias reference. Three attempts are recorded in
+  doc/failures.rst.
 - The second stage is nfet_01v8 while the mirror is nfet_01v8_lvt. A second stage matched to the
   mirror cannot sink 80 µA at out = 0.23 V at 1.62 V. The systematic offset therefore moves from
-  about -0.6 to +0.3 mV over the corners, which the trim removes, and drifts at -7.1 to
-  -7.9 µV/K after calibration.
-- The trim step is 0.201 and 0.202 mV at two crossings (ff at 1.62 V and 70 C, and ss at 70 C,
-  both with low passives), against the 0.2 mV design target. This adds about 1 µV to the
-  residual offset.
+  about -1.7 to -0.35 mV over the corners, which the trim removes, and drifts at -8.6 to
+  -10.9 µV/K at the mid-scale code (doc/corners.rst).
+- The trim step is 0.2024 mV at ff_hot (up to 0.2066 mV over 100 seeds), and 0.2071 and
+  0.2003 mV at two crossings (ff at 1.62 V and 70 C, and ss at 70 C, both with low passives),
+  against the 0.2 mV design target. This adds under 4 µV to the residual offset.
+- The op-amp's open-loop unity-gain frequency with 2 pF is 8.96 MHz at ss_cold and 7.98 MHz at
+  sf, 0 C with high passives, under the 10 MHz target of the crossings (12.7 MHz at ss_hot,
+  where the plan sets it). The slowest settling edge stays at 3.8 µs or less.
 
 Layout
 ------
@@ -274,6 +285,17 @@ Layout
    of two rows, ABBA five times each and mirrored, with the mirror load on the pair's axis and
    the trim DAC units in two rows under shared gate bands. DRC (KLayout's deck and Magic's rules)
    finds no error and LVS matches the schematic (``signoff run signoff/core.toml``).
+
+.. figure:: meason_leaves_layout.png
+
+   The drawn leaves, left to right: meason_bias (155.1 × 43.1 µm), meason_comp (20.1 × 18.0 µm),
+   meason_feedback (68.7 × 35.4 µm), and the switches meason_tgate_in (13.3 × 8.7 µm), _sense
+   (9.9 × 6.7 µm), _fol (18.5 × 6.7 µm) and _cal (7.7 × 7.7 µm), one script each in
+   scripts/layout/ on a shared file of primitives (``make layout``, pictured by ``make
+   layout-png``). The bias splits its output mirror about its reference device and folds Rref
+   into 12 strips between dummies, the comparator draws its input pair as a cross-coupled quad
+   with mirrored wiring, and the feedback network lays Rf between dummy strips beside two equal
+   Cf units. DRC finds no error and LVS matches every leaf (``signoff run signoff/leaves.toml``).
 
 .. figure:: meason_sar_layout.png
 

@@ -3,7 +3,9 @@ Design review findings
 
 The plan of the channel was reviewed before any circuit was drawn (findings A to J), again
 after the first cut and before the core was drawn (findings K to U), and once more with the
-core drawn and the plan for the model, logic and flow in hand (findings V to Z). Each finding was fixed in
+core drawn and the plan for the model, logic and flow in hand (findings V to Z), and with the
+channel signed off and the plan for drawing it whole in hand (findings AA to AD; finding AE
+concerns the channel macro, which is not drawn yet). Each finding was fixed in
 the plan, or its fix is marked partial with the reason. The table keeps the failing case, its
 severity, the fix, and the run that covers it with its result.
 
@@ -16,6 +18,10 @@ severity, the fix, and the run that covers it with its result.
   cells besides the extracted core.
 - Results of V to Z come from the runs named in each row, on the sources of this revision, with
   the core extracted as above.
+- Results of AA to AD come from the runs named in each row on commit b51fa05 (the sources of
+  this revision but for documents, tables and pictures), with the core, bias, comparator,
+  switches and feedback network drawn and extracted with capacitance only, and the kit cells
+  from their SPICE netlists.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +291,71 @@ severity, the fix, and the run that covers it with its result.
        after eval rose, eval falls at the next rising edge, and strobe falls one clock after it
        rose. Six strobes a search, none with cal_en low or en low. failures = 0 (52,790
        checks).
+   * - AA
+     - Every configuration must include the locked limits file of its own name, and only meason
+       and core had one, so a configuration of the drawn blocks would end SIGNOFF FAIL. A 15 mV
+       limit on the comparator's trip point was also about 2.6 sigma of its offset, so a miss
+       over 10 seeds was likely while the integrator gain makes 30 mV cost under 0.1 mV.
+     - high
+     - signoff/leaves.toml lists the seven drawn leaves and includes the locked
+       signoff/leaves.limits.toml (corners only). Its rows are the project's own: bias start-up,
+       the comparator's trip point at most 30 mV over 10 seeds at tt, ss_cold, ss_hot and
+       ff_hot from a bisection deck (bench/comp_trip.sp), the four switches' on-resistance and
+       Rf plus sw_in. signoff/channel.limits.toml is copied for the macro, whose configuration
+       is not built yet (listed in signoff/pending).
+     - ``signoff run signoff/leaves.toml``: lock 2 of 2 passed, DRC and LVS 7 of 7, the planted
+       latch strap fault caught by LVS, SIGNOFF PASS. Trip point -13.1 to +16.1 mV over the 40
+       runs, worst at ss_cold sample 8, sigma 8.8 mV at tt (``signoff sim signoff/leaves.toml
+       trip --corner tt``), so the limit is 3.4 sigma. Bias start-up 10.6 to 13.5 us, on-resistance
+       443 (sw_in), 896 (sw_sense), 298 (sw_fol) and 1640 Ohm (sw_cal) at ss_cold, Rf plus sw_in
+       21.9 to 29.1 kOhm, all on the extracted leaves.
+   * - AB
+     - The follower read 47.0 deg at ff_hot and 45.9 deg at ss, 70 C with low passives,
+       extracting the core alone took about 8 deg from it, and the macro adds wiring on inn and
+       out. LVS refuses ideal elements, so the leaves' estimated wire loads had to leave their
+       schematics.
+     - high
+     - Second stage three times wider (W = 39 um in six fingers) with Rz shortened to 20 um,
+       and the pair's wells on the tail (the second supply-rejection attempt, finding AC). The
+       leaves lose their wire-load capacitors, their extractions carry their own wiring, and the
+       routes between them stay as channel-level loads in meason_channel.spice until the macro
+       is drawn. The reading of the follower on the macro itself comes with the macro.
+     - loop bench in ``signoff run signoff/meason.toml`` on the extracted leaves: follower
+       67.7 (tt), 70.0 (ss_cold), 70.7 (ss_hot), 60.0 (ff_hot) and 69.0 deg (fs_hot);
+       ``make crossings``: 59.2 to 72.9 deg at the seven crossings, least at ff, 1.62 V, 70 C.
+       Every row of signoff/meason.toml is met (SIGNOFF PASS), with the slowest settling edge
+       3.48 us at ss_cold (3.79 us at sf, 0 C with high passives). The shorter Rz lowers the
+       open-loop unity-gain frequency at two cold points under the crossings' 10 MHz target
+       (listed in signoff/pending).
+   * - AC
+     - A vbp that stops following vdd, and a resistor and MIM between vdd and the wells, cannot
+       raise the supply rejection; the first attempt (wells on the tail) was held back by the
+       pair's drain headroom at fs_hot.
+     - medium
+     - Attempt 2: wells on the tail with the wider second stage, whose lower gate level gives
+       the pair its headroom (drawn into the core). Attempt 3: a tail with a lower saturation
+       voltage (reference PMOS, M5 and M7 twice as wide, DAC units 7 um), judged on the
+       schematic and not drawn. Both are recorded in doc/failures.rst.
+     - psrr row in ``signoff run signoff/meason.toml``: 61.45 (ss_cold) to 70.93 dB at the
+       mid-scale code, met. ``signoff sim signoff/meason.toml psrr --at code=24,40``: code 40
+       gives 54.99 dB at ss_cold, 60.16 at ss_hot, 60.83 at fs_hot, 64.59 at tt and 67.04 at
+       ff_hot; code 24 gives 65.4 to 85.8 dB. ``make crossings``: 56.85 to 73.42 dB, three
+       crossings under 60 dB. Attempt 3 gave 61.3 and 54.8 dB at ss_cold (codes 32 and 40) on
+       the schematic. Unmet at code 40, listed in signoff/pending with these figures.
+   * - AD
+     - The budget counted only the chain's extra nodes: the comparator's block bench over
+       seeds, a macro offset row with seeds and the DRC, LVS and extraction of new layouts were
+       left out.
+     - medium
+     - The comparator's row uses a bisection deck of a few tens of strobes at a 1 ns step
+       instead of the 166 us block bench. Seeds stay on the leaves and the chain. The extracted
+       comparator and the extracted leaves were timed before the rows were set.
+     - One trip-point run on the extracted comparator took 4 to 6 s of CPU (one ngspice thread,
+       8-core machine). One chain run with the bias, switches and feedback network extracted
+       (the comparator was not drawn yet) took 1.37 times the CPU of one on the extracted core
+       alone, the two run side by side (75.5 against 55.1 s). ``signoff run
+       signoff/leaves.toml`` took 66 s of wall and 284 s of user CPU on 8 cores. ``.ci/run`` on a clean
+       clone of commit dd7171b with an empty HOME: 189 tests passed, all three sign-offs SIGNOFF
+       PASS, 9.7 minutes of wall time (584 s) and 54.5 CPU-minutes (3,205 s user, 66 s system)
+       on 8 cores, under the 150 CPU-minute budget. CI was not run on a 2-core machine; its CPU
+       time alone puts such a run at 27 minutes of wall time or more.

@@ -280,4 +280,6 @@ to 818, moves the trip point by less than 20 uV. At a fixed code the offset drif
 point), while a change of 70 K, the whole temperature range, leaves 85 to 96% of them inside it.
 The table above is from one run of ``make yield`` with YIELD_JOBS = 6, which took 19.8 minutes
 and 116 CPU-minutes (6,799 s user and 144 s system, /usr/bin/time) on an 8-core machine, most
-of it in the 150 comparator runs.
+of it in the 150 comparator runs. That run was made before the pair's wells moved to the tail and before
+the bias, comparator, switches and feedback network were drawn, and it was not rerun on this
+revision, whose mid-scale offset drifts at -8.6 to -10.9 uV/K (doc/corners.rst).

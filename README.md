@@ -50,42 +50,46 @@ the op-amp waits as a follower.
 
 ## Results
 
-Both sign-offs end SIGNOFF PASS. The tables are spec/table.md as `signoff run` wrote them in
-`.ci/run` on a clean clone of commit 98928ef, with a netlist column added by
-scripts/datasheet_table.py. The op-amp and trim DAC (meason_core) are drawn and extracted with
-capacitance only, and every analog bench simulates that extraction, while the bias, comparator,
-switches, feedback network and kit cells are simulated from their schematics with estimated wire
-loads. signoff labels such a row "on the schematic" because of those cells, and the netlist
-column says what the figure comes from (extracted core, the schematic alone, the model, the
-logic in Icarus, or the routed search logic). The chain and offset rows hold 10 fixed mismatch
-seeds at each of their four corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ss_hot 1.62 V 70 C,
-ff_hot 1.98 V 70 C), the logic and flow rows run once with no analog corner, and the other rows
-one plain run at each of the five corners (the four and fs_hot, the kit's fs at 1.62 V 70 C).
-The datasheet gives the least, typical and greatest figure of each row.
+All three sign-offs (signoff/meason.toml, signoff/core.toml and signoff/leaves.toml) end SIGNOFF
+PASS. The tables are spec/table.md as `signoff run` wrote them in `.ci/run` on a clean clone of
+commit dd7171b, with a netlist column added by scripts/datasheet_table.py. The op-amp and trim DAC
+(meason_core), the bias, the comparator, the four switches and the feedback network are drawn and
+extracted with capacitance only, and every analog bench simulates those extractions. The kit
+cells are simulated from their SPICE netlists, and the routes between the blocks stay estimated
+wire loads in meason_channel.spice until the channel macro is drawn. signoff labels a row "on the
+schematic" when its bench holds kit cells, and the netlist column says what the figure comes
+from (the extracted blocks, the model, the logic in Icarus, or the routed search logic). The chain
+and offset rows hold 10 fixed mismatch seeds at each of their four corners (tt 1.8 V 27 C,
+ss_cold 1.62 V 0 C, ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C), the logic and flow rows run once
+with no analog corner, and the other rows one plain run at each of the five corners (the four and
+fs_hot, the kit's fs at 1.62 V 70 C). The datasheet gives the least, typical and greatest figure
+of each row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.1764 | mV | tt sample 5 | 0.0064 | 0.1764 | met on the schematic | extracted |
-| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | 0.1854 | mV | tt sample 1 | -0.94246 | 0.88691 | measured on the schematic (stretch) | extracted |
-| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.69251 | nA rms | ss_hot | 0.64581 | 0.69251 | met on the schematic | extracted |
-| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 10.348 | nV/rtHz | ss_hot | 8.7844 | 10.348 | met on the schematic | extracted |
-| Loop phase margin with the Randles electrode | at least 55 | 81.454 | deg | ff_hot | 81.454 | 93.707 | met on the schematic | extracted |
-| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.052 | us | ss_cold | 0.332 | 3.052 | met on the schematic | extracted |
-| Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.563 | us | fs_hot | 79.547 | 79.563 | met on the schematic | extracted |
-| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.357 | us | fs_hot | 11.051 | 13.357 | met on the schematic | schematic |
-| Supply current after calibration, zero input current | at most 160 | 135.42 | uA | tt | 135.42 | 135.42 | met on the schematic | extracted |
-| Supply rejection at 1 kHz, referred to the input | at least 60 | 56.15 | dB | ss_cold | 56.15 | 64.93 | missed on the schematic (stretch) | extracted |
-| Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.938 | kOhm | tt | 24.938 | 24.938 | met on the schematic | extracted |
-| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.907 | kOhm | ff_hot | 21.907 | 29.041 | met on the schematic | extracted |
-| Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 | 0.12418 | dB | ss_cold | 0.030236 | 0.12418 | met on the schematic | model |
+| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.0858 | mV | ff_hot sample 10 | 0.0038 | 0.0858 | met on the schematic | extracted |
+| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | -0.64678 | mV | tt sample 1 | -1.944 | 0.26074 | measured (stretch) | extracted |
+| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.71545 | nA rms | fs_hot | 0.65367 | 0.71545 | met on the schematic | extracted |
+| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 10.89 | nV/rtHz | fs_hot | 9.1376 | 10.89 | met | extracted |
+| Loop phase margin with the Randles electrode | at least 55 | 81.081 | deg | ff_hot | 81.081 | 92.717 | met | extracted |
+| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.482 | us | ss_cold | 0.312 | 3.482 | met on the schematic | extracted |
+| Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.563 | us | fs_hot | 79.549 | 79.563 | met on the schematic | extracted |
+| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.473 | us | fs_hot | 10.588 | 13.473 | met | extracted |
+| Supply current after calibration, zero input current | at most 160 | 137.01 | uA | tt | 137.01 | 137.01 | met on the schematic | extracted |
+| Supply rejection at 1 kHz, referred to the input | at least 60 | 61.45 | dB | ss_cold | 61.45 | 70.932 | met on the schematic (stretch) | extracted |
+| Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.945 | kOhm | tt | 24.945 | 24.945 | met on the schematic | extracted |
+| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.916 | kOhm | ff_hot | 21.916 | 29.04 | met on the schematic | extracted |
+| Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 | 0.059689 | dB | ss_cold | 0.0027712 | 0.059689 | met on the schematic | model |
 | Self-checking RTL bench of the offset search | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
-| Worst setup or hold slack of the hardened search logic, slow corner, 5% derate | at least 0 | 0.47 | ns | tt | 0.47 | 0.47 | met | routed |
-| Worst setup or hold slack of the hardened search logic, fast corner, 5% derate | at least 0 | 0.214 | ns | tt | 0.214 | 0.214 | met | routed |
+| Worst setup, hold, recovery or removal slack of the hardened search logic, slow corner, 5% derate | at least 0 | 0.469 | ns | tt | 0.469 | 0.469 | met | routed |
+| Worst setup, hold, recovery or removal slack of the hardened search logic, fast corner, 5% derate | at least 0 | 0.215 | ns | tt | 0.215 | 0.215 | met | routed |
 | Routing, DRC and antenna violations of the hardened search logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
 
-The stretch row psrr is printed and gates nothing. It misses 60 dB at ss_cold and ss_hot, and
-stays listed in signoff/pending with the other figures of the plan that are not met. The faults
+The stretch row psrr is printed and gates nothing. It is met at the mid-scale code, but after
+three recorded attempts (doc/failures.rst) it misses 60 dB at code 40, which mismatch seeds reach
+(54.99 dB at ss_cold), and at three crossings, so it stays listed in signoff/pending with the other
+figures of the plan that are not met. The faults
 check catches all three planted faults of the channel (sw_sense on the feedback node, caught by
 settling; sw_cal's gate lines swapped, caught by model_noise; strobe one clock early, caught by
 logic_failures).
@@ -96,7 +100,23 @@ plate on vss), and this row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp input voltage noise at 10 kHz, drawn and extracted core (.noise) | at most 12 | 10.348 | nV/rtHz | ss_hot | 8.7844 | 10.348 | met, extracted core alone |
+| Op-amp input voltage noise at 10 kHz, drawn and extracted core (.noise) | at most 12 | 10.885 | nV/rtHz | fs_hot | 9.1414 | 10.885 | met |
+
+`signoff run signoff/leaves.toml` judges the seven drawn leaves (verdict SIGNOFF PASS): zero DRC
+errors, LVS matches for every leaf, the planted layout fault caught (the comparator's latch strap
+on the wrong drain), and these rows of the project's own, each on its extracted leaf. The trip
+point comes from a bisection deck (bench/comp_trip.sp) over 10 mismatch seeds at tt, ss_cold,
+ss_hot and ff_hot, the other rows from one run at each of the five corners.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Reference within 2% of its final current from the start of a 10 us supply ramp, drawn and extracted bias | at most 25 | 13.467 | us | fs_hot | 10.584 | 13.467 | met |
+| Comparator trip point (input offset), drawn and extracted comparator, 10 mismatch seeds | at least -30, at most 30 | 16.125 | mV | ss_cold sample 8 | -13.125 | 16.125 | met |
+| On-resistance of sw_in, worst of vcm - 50 mV, vcm and vcm + 50 mV, drawn and extracted | at most 500 | 443.45 | Ohm | ss_cold | 66.335 | 443.45 | met |
+| On-resistance of sw_sense at vcm, drawn and extracted | at most 1000 | 895.95 | Ohm | ss_cold | 140.39 | 895.95 | met |
+| On-resistance of sw_fol at vcm, drawn and extracted | at most 1000 | 298.23 | Ohm | ss_cold | 46.794 | 298.23 | met |
+| On-resistance of sw_cal at vcm, drawn and extracted | at most 2000 | 1639.7 | Ohm | ss_cold | 264.51 | 1639.7 | met |
+| Rf plus the on-resistance of sw_in at 10 Hz, drawn and extracted feedback network and switch | at least 20, at most 31 | 29.127 | kOhm | fs_hot | 21.924 | 29.127 | met |
 
 Figures outside the rows, the crossings and the mismatch runs are in doc/corners.rst, the model
 and the calibration yield in doc/model.rst, and the review findings with the run that covers
@@ -105,7 +125,8 @@ each in doc/design_review.rst.
 ![Chain at tt](doc/chain_tt.png)
 
 The chain bench at tt, plain run with the extracted core (`make plot`, which runs the bench and
-scripts/plot_chain.py): the supply ramps over 10 us and the bias starts with it, the search tries
+scripts/plot_chain.py), from a revision before the leaves were drawn and not rerun since (on
+this revision the plain run at tt ends at code 36 with 0.056 mV of residual): the supply ramps over 10 us and the bias starts with it, the search tries
 bits 5 to 0 from 32 us (each evaluate drives out away from vcm by the integrated residual), ready
 rises at 79.5 us with code 32, and the ±20 µA pulses from 105 us move out by ∓0.50 V. The
 electrode sits within 0.5 mV of vcm on each plateau, with spikes at the 100 ns current edges.
@@ -115,7 +136,7 @@ electrode sits within 0.5 mV of vcm on each plateau, with spikes at the 100 ns c
 ![meason_core layout](doc/meason_core_layout.png)
 
 meason_core (op-amp and trim DAC), 273 × 137 µm, drawn by scripts/layout/meason_core.tcl in
-Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 235
+Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 239
 MOS, three MIM units and one resistor.
 
 - The input pair (40 fingers of 25 µm a side) stands in two rows, each ABBA five times and
@@ -124,8 +145,30 @@ MOS, three MIM units and one resistor.
   pair's axis, with dummies whose gates are tied to vss.
 - The trim DAC is two rows of 35 columns under shared gate bands on vbp, with bits 5 to 1
   centred between the rows and five dummy units. The map is in spice/meason_trimdac.spice.
-- The tail and output sources share a row on vbp. The second stage, Rz and the three Miller
-  MIM units sit beside the pair, and a substrate guard ring surrounds the core.
+- The tail and output sources share a row on vbp. The second stage (six fingers), Rz and the
+  three Miller MIM units sit beside the pair, and a substrate guard ring surrounds the core.
+- The pair's wells are tied to the tail, and the dummies of the pair sit on the tail too.
+
+![Drawn leaves](doc/meason_leaves_layout.png)
+
+The leaves, left to right: meason_bias, meason_comp, meason_feedback, then the four switches
+meason_tgate_in, _sense, _fol and _cal. Each is drawn by its own script in scripts/layout/
+(the four switches share meason_tgate.tcl), and every script, the core's too, sources the
+primitives of scripts/layout/primitives.tcl (rectangles, contacts and vias, wires, device rows,
+taps and the guard ring). Sizes and extracted devices (capacitance only):
+
+| leaf | size (µm) | extracts as | matching |
+|---|---|---|---|
+| meason_bias | 155.1 × 43.1 | 36 MOS, 14 resistors | Mnb split in halves on both sides of Mna, so both centroids share the row's centre; Rref as 12 strips of 24.89 µm between two dummy strips; dummies at the ends of each row |
+| meason_comp | 20.1 × 18.0 | 27 MOS | input pair as a cross-coupled quad (ABBA over two rows) with matched drain crossings, a mirrored StrongARM and latch, the strobe fed up both edges |
+| meason_feedback | 68.7 × 35.4 | 6 resistors, 2 MIM | Rf in four strips between two dummy strips, Cf as two equal MIM units |
+| meason_tgate_in | 13.3 × 8.7 | 14 MOS | finger rows with the small diffusion inside |
+| meason_tgate_sense | 9.9 × 6.7 | 8 MOS | as sw_in |
+| meason_tgate_fol | 18.5 × 6.7 | 24 MOS | as sw_in |
+| meason_tgate_cal | 7.7 × 7.7 | 4 MOS | as sw_in |
+
+Each leaf has a tap ring or rails on both wells. The resistors of the bias and feedback network
+count their dummy strips, which are shorted to vss.
 
 ![meason_sar layout](doc/meason_sar_layout.png)
 
@@ -165,7 +208,9 @@ point by half an LSB during evaluate only, so the code left in run mode is the n
 The project needs these tools on the PATH:
 
 - `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure
-  against the specification's limits in signoff/meason.limits.toml and signoff/core.limits.toml.
+  against the specification's limits, locked in signoff/meason.limits.toml,
+  signoff/core.limits.toml and signoff/leaves.limits.toml (and signoff/channel.limits.toml for
+  the channel macro, which is not drawn yet).
   The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
   OPEN means every failure is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim and its Icarus interface (ivlng), Icarus Verilog 13.
@@ -192,24 +237,27 @@ case):
     make test
 
 The chain deck took 49 s of CPU a plain run at tt on the extracted core on the 8-core machine of
-the figures below (one ngspice thread, other jobs running), and the flow 104 s of CPU and 83 s of
-wall time at NUM_CORES = 2. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
+the figures below (one ngspice thread, other jobs running). With the bias, switches and feedback
+network extracted too, one chain run took 1.37 times the CPU of one on the extracted core alone,
+the two run side by side. One trip-point run of bench/comp_trip.sp on the extracted comparator
+takes 4 to 6 s of CPU. The flow took 104 s of CPU and 83 s of wall time at NUM_CORES = 2. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make blocks` runs the block benches at tt, and `make signoff` runs the channel's sign-off.
 Records outside CI:
 
 | target | what it runs | result | last run, 8-core machine |
 |---|---|---|---|
-| `make crossings` | each block's shortest bench at seven crossings | doc/crossings_table.rst | 5.1 min, 8.8 CPU-min (JOBS=2) |
-| `make montecarlo` | 100 offset seeds at each corner, 10 chain seeds on another draw | doc/montecarlo_table.rst | 3.9 min, 22 CPU-min (JOBS=6) |
-| `make yield` | 30 seeds of the model, offset and comparator benches at each corner, then 10⁵ power-ups a corner through the model | doc/yield_table.rst, doc/yield_histogram.png | 19.8 min, 116 CPU-min (YIELD_JOBS=6) |
+| `make crossings` | each block's shortest bench at seven crossings | doc/crossings_table.rst | 2.6 min, 10.9 CPU-min (JOBS=8) |
+| `make montecarlo` | 100 offset seeds at each corner, 10 chain seeds on another draw | doc/montecarlo_table.rst | 4.3 min, 27.8 CPU-min (JOBS=8) |
+| `make yield` | 30 seeds of the model, offset and comparator benches at each corner, then 10⁵ power-ups a corner through the model | doc/yield_table.rst, doc/yield_histogram.png | 19.8 min, 116 CPU-min (YIELD_JOBS=6), on the core before the leaves were drawn; not rerun since |
 | `make curves` | the benches behind the datasheet's curves | doc/*.png | |
 | `make plot` | the chain at tt | doc/chain_tt.png | |
 
-`.ci/run` builds everything, runs the tests and both sign-offs from a clean clone, and prints
-its own CPU and wall time at the end. One run in a clean clone with CI=true and an empty HOME,
-on an 8-core machine, took 7.3 minutes of wall time (436 s) and 42.4 CPU-minutes (2,494 s user
-and 50 s system). Almost all of it is `signoff run signoff/meason.toml`, whose spec checks took
-295 s of wall time in that run.
+`.ci/run` builds everything, runs the tests and every sign-off of signoff/ from a clean clone,
+and prints its own CPU and wall time at the end. One run in a clean clone of commit dd7171b with
+CI=true and an empty HOME, on an 8-core machine, took 9.7 minutes of wall time (584 s) and 54.5
+CPU-minutes (3,205 s user and 66 s system). Most of it is `signoff run signoff/meason.toml`,
+whose spec checks took 352 s of wall time in that run; the spec checks of the drawn leaves
+took 63 s. CI was not run on a machine with fewer cores.
 
 ## Files
 
@@ -219,7 +267,7 @@ and 50 s system). Almost all of it is `signoff run signoff/meason.toml`, whose s
 | rtl/ | meason_sar (search logic) and its d_cosim wrapper |
 | model/ | the Python model of noise, offset trim, the search and finite gain |
 | bench/ | ngspice decks, one a bench, the model's decks (bench/model), the logic's testbenches (bench/logic) and the crossings configuration |
-| scripts/ | measurement scripts run after a bench, the model, logic and flow benches, the table and plot scripts, the layout script and the flow (scripts/flow) |
+| scripts/ | measurement scripts run after a bench, the model, logic and flow benches, the table and plot scripts, the layout scripts with their shared primitives (scripts/layout) and the flow (scripts/flow) |
 | tests/ | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, model, design review findings, design failures, corners and mismatch, calibration yield, plots |
