@@ -11,7 +11,7 @@ CORNERS  := tt,ss_cold,ss_hot,ff_hot,fs_hot
 
 # Crossings outside the locked corners, defined in bench/crossings.toml
 CROSSINGS := ff_low_1v62_hot,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_high_cold,sf_high_hot
-CROSSING_BENCHES := bias opnoise offset comp tgate loop step noise psrr
+CROSSING_BENCHES := bias opnoise offset comp tgate loop step noise psrr peaking
 
 # Mismatch runs outside CI
 OFFSET_SEEDS ?= 100

@@ -18,6 +18,7 @@ BLOCKS = {
     "step": "channel",
     "noise": "channel",
     "psrr": "channel",
+    "peaking": "channel",
 }
 
 # Design targets of the blocks, judged beside the specification's rows: (figure, min, max, why)
@@ -36,12 +37,22 @@ TARGETS = [
 ]
 
 
-def rows_of(limits_path):
+def project_rows(config_path):
+    """Rows of the configuration that the crossings include, beside the locked limits."""
+    with open(config_path, "rb") as handle:
+        included = tomllib.load(handle).get("include")
+    if not included:
+        return []
+    with open(included, "rb") as handle:
+        return tomllib.load(handle).get("spec", [])
+
+
+def rows_of(limits_path, config_path=None):
     """Judged figures of the benches run here, from the specification's rows."""
     with open(limits_path, "rb") as handle:
         limits = tomllib.load(handle)
     judged = []
-    for row in limits.get("spec", []):
+    for row in limits.get("spec", []) + (project_rows(config_path) if config_path else []):
         bench = row["figure"].split(".")[0]
         if bench not in BLOCKS or ("min" not in row and "max" not in row):
             continue
@@ -71,7 +82,7 @@ def judge(value, low, high):
 
 
 def table(run_folder, limits_path, config_path):
-    judged = rows_of(limits_path)
+    judged = rows_of(limits_path, config_path)
     crossings = crossings_of(config_path)
     lines = []
     missed = 0

@@ -122,3 +122,15 @@ def test_garbled_figure_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
+
+
+def test_project_row_through_include(tmp_path):
+    make_runs(tmp_path, {("peaking", "hot"): {"peaking_db": 2.5}, ("peaking", "cold"): {"peaking_db": 0.5}})
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "follower_peaking"\nfigure = "peaking.peaking_db"\nmax = 2.34\n')
+    config = tmp_path / "crossings.toml"
+    config.write_text(f'include = "{project}"\n' + CONFIG)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result_of(result.stdout, "peaking", "hot", "peaking_db") == ("2.5", "at most 2.34", "missed")
+    assert result_of(result.stdout, "peaking", "cold", "peaking_db")[2] == "met"
