@@ -36,14 +36,20 @@ LAYOUT_CELLS := meason_core meason_bias meason_comp meason_feedback meason_tgate
 GDS      := $(BUILD)/gds/meason_core.gds
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MACRO_GDS := $(BUILD)/gds/meason_channel.gds
+MACRO_LEF := $(BUILD)/lef/meason_channel.lef
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(MACRO_GDS)
 
 $(BUILD)/gds/%.gds: scripts/layout/%.tcl scripts/layout/primitives.tcl
 	@mkdir -p $(dir $@)
 	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
 $(filter $(BUILD)/gds/meason_tgate_%,$(LAYOUT_GDS)): scripts/layout/meason_tgate.tcl
+
+# The channel macro reads every drawn leaf and writes its LEF abstract
+$(MACRO_GDS): scripts/layout/meason_channel.tcl scripts/layout/primitives.tcl $(LAYOUT_GDS)
+	GDS_OUT=$@ LEF_OUT=$(MACRO_LEF) magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout/meason_channel.tcl </dev/null
 
 # doc/meason_core_layout.png from the GDS, with a Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -62,15 +62,4 @@ Xt3 trb3 vss vss vdd vdd tr3 sky130_fd_sc_hd__inv_1
 Xt2 trb2 vss vss vdd vdd tr2 sky130_fd_sc_hd__inv_1
 Xt1 trb1 vss vss vdd vdd tr1 sky130_fd_sc_hd__inv_1
 Xt0 trb0 vss vss vdd vdd tr0 sky130_fd_sc_hd__inv_1
-
-* WIRE LOADS
-* Estimated routes between the drawn blocks, until the channel itself is drawn
-Cwire_elec elec vss 43f
-Cwire_out out vss 48f
-Cwire_vcm vcm vss 46f
-Cwire_inn inn vss 24f
-Cwire_fb fb vss 15f
-Cwire_vbp vbp vss 40f $ about 300 um to the op-amp and trim DAC
-Cwire_strobe strobe_buf vss 3f
-Cwire_cmp cmp vss 3f $ run to the search logic
 .ends
