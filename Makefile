@@ -54,14 +54,15 @@ $(MACRO_GDS): scripts/layout/meason_channel.tcl scripts/layout/primitives.tcl $(
 # doc/meason_core_layout.png from the GDS, with a Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-# doc/meason_leaves_layout.png, every leaf but the core side by side
+# doc/meason_leaves_layout.png, every leaf but the core side by side, and doc/meason_channel_layout.png
 comma := ,
 space := $() $()
 LEAF_GDS := $(filter-out $(GDS),$(LAYOUT_GDS))
 
-layout-png: $(LAYOUT_GDS)
+layout-png: $(LAYOUT_GDS) $(MACRO_GDS)
 	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(GDS) doc/meason_core_layout.png
 	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(subst $(space),$(comma),$(LEAF_GDS)) doc/meason_leaves_layout.png
+	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(MACRO_GDS) doc/meason_channel_layout.png 900
 
 # Search logic through the kit's OpenROAD flow, rebuilt from scratch when a source changes
 FLOW_CORES   ?= 2
