@@ -1,12 +1,122 @@
 Corners and mismatch
 ====================
 
-The channel is signed off at five corners, each with vcm at half the supply. The op-amp and trim
-DAC (meason_core), the bias, the comparator, the four switches and the feedback network are drawn
-and extracted with capacitance only; the kit cells come from their SPICE netlists, and the routes
-between the blocks are estimated wire loads in meason_channel.spice until the channel macro is
-drawn. Every figure on this page comes from that mix, on commit b51fa05 (the sources of this
-revision but for documents, tables and pictures), unless it is marked schematic.
+The channel is signed off at five corners, each with vcm at half the supply. The whole analog
+channel is drawn as one macro (meason_channel), and every deck that instantiates it simulates the
+macro's flat extraction, capacitance only, with its own wiring between the leaves and the kit
+cells. The section "The macro" below comes from that extraction. The tables of the locked
+corners, the crossings and the mismatch runs further down come from commit b51fa05, before the
+macro was drawn, when the leaves were extracted one by one and the routes between them were
+estimated wire loads. They were not rerun on the macro, unless marked.
+
+The macro
+---------
+
+The follower cannot be probed inside a flat extraction, so its margin on the macro is read from
+its closed-loop response in the reset phase (bench/peaking.sp): the peaking of out over vcm at the
+channel's own vcm pin, with the Randles electrode on elec and 2 pF on out, and the overshoot of a
+10 mV step on vcm. A two-pole loop with 45 deg of phase margin peaks by 2.35 dB, which is the
+bound of the project's row follower_peaking (at most 2.34 dB). The equivalent margin below is
+the two-pole margin with the same peaking. This follower is not a two-pole loop (the nulling
+zero returns phase above the peak, and part of vcm reaches out around the loop), so the
+equivalent reads 2 to 15 deg below the loop bench's broken-loop margin and ranks the corners
+differently. It is the conservative reading.
+
+The figures come from ``signoff sim signoff/meason.toml peaking --corner
+tt,ss_cold,ss_hot,ff_hot,fs_hot`` and ``signoff sim bench/crossings.toml peaking --corner ...``
+on the extracted macro of commit a193b4c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Peaking (dB)
+     - Peak at (MHz)
+     - Closed-loop bandwidth (MHz)
+     - Equivalent margin (deg)
+     - Step overshoot (%)
+   * - tt
+     - 0.49
+     - 4.2
+     - 15.0
+     - 57.9
+     - 8.6
+   * - ss_cold
+     - 0.77
+     - 3.5
+     - 9.8
+     - 55.4
+     - 11.5
+   * - ss_hot
+     - 0.51
+     - 3.3
+     - 12.4
+     - 57.6
+     - 8.0
+   * - ff_hot
+     - 0.48
+     - 5.6
+     - 27.6
+     - 57.9
+     - 10.6
+   * - fs_hot
+     - 0.39
+     - 3.2
+     - 13.1
+     - 58.9
+     - 6.7
+   * - ff, 1.62 V, 70 C, low passives
+     - 0.60
+     - 5.6
+     - 25.3
+     - 56.8
+     - 12.6
+   * - ss, 0 C, low passives
+     - 1.49
+     - 6.3
+     - 18.8
+     - 50.2
+     - 20.9
+   * - ss, 70 C, low passives
+     - 0.93
+     - 6.3
+     - 25.5
+     - 54.1
+     - 15.7
+   * - ff, 0 C, high passives
+     - 0.35
+     - 3.2
+     - 10.6
+     - 59.3
+     - 6.7
+   * - ff, 70 C, high passives
+     - 0.32
+     - 3.2
+     - 13.5
+     - 59.6
+     - 5.8
+   * - sf, 0 C, high passives
+     - 1.05
+     - 3.5
+     - 9.3
+     - 53.3
+     - 14.2
+   * - sf, 70 C, high passives
+     - 0.58
+     - 3.3
+     - 11.7
+     - 57.0
+     - 8.8
+
+- The worst point is ss at 0 C with low passives, where the Miller capacitor is smallest: 1.49
+  dB of peaking, the same as two poles with 50.2 deg, against the 2.35 dB of 45 deg.
+- On the separate extracted leaves with estimated wire loads (commit 2f2838b), the same bench
+  read 1.47 dB there and
+  0.76 dB at ss_cold, so the macro's wiring adds about 0.01 dB.
+- The loop bench still breaks the loop inside the core with a Tian probe, so its phase-margin
+  row (run mode) and its follower figure join the extracted leaves in the deck, without the
+  macro's wiring between them. The macro's run-mode loop is seen by the step bench (settling)
+  and the noise and chain benches, which all simulate the macro.
 
 .. list-table::
    :header-rows: 1

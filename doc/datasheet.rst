@@ -160,6 +160,17 @@ another command is named.
 Application notes
 -----------------
 
+Range of vcm
+~~~~~~~~~~~~
+
+vcm sets the middle of out's swing, so a vcm away from half the supply leaves less room for
+one phase of the input. At the low supply, ±20 µA fits the output swing for vcm from 0.75 to
+0.87 V, half the supply ±60 mV, at ss_hot and fs_hot on the extracted macro. The search still
+calibrates there, with the residual under 0.1 mV. At vcm = 1.05 V out stops near 1.57 V and
+the −20 µA phase clips.
+
+.. include:: vcm_range.rst
+
 Input beyond the range
 ~~~~~~~~~~~~~~~~~~~~~~
 

@@ -4,8 +4,8 @@ Design review findings
 The plan of the channel was reviewed before any circuit was drawn (findings A to J), again
 after the first cut and before the core was drawn (findings K to U), and once more with the
 core drawn and the plan for the model, logic and flow in hand (findings V to Z), and with the
-channel signed off and the plan for drawing it whole in hand (findings AA to AD; finding AE
-concerns the channel macro, which is not drawn yet). Each finding was fixed in
+channel signed off and the plan for drawing it whole in hand (findings AA to AE). Each finding
+was fixed in
 the plan, or its fix is marked partial with the reason. The table keeps the failing case, its
 severity, the fix, and the run that covers it with its result.
 
@@ -22,6 +22,9 @@ severity, the fix, and the run that covers it with its result.
   this revision but for documents, tables and pictures), with the core, bias, comparator,
   switches and feedback network drawn and extracted with capacitance only, and the kit cells
   from their SPICE netlists.
+- The macro's results in rows AB and AE come from the runs named there on the channel macro
+  (commit a193b4c and later), whose flat extraction every deck that instantiates the channel
+  simulates.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +330,15 @@ severity, the fix, and the run that covers it with its result.
        3.48 us at ss_cold (3.79 us at sf, 0 C with high passives). The shorter Rz lowers the
        open-loop unity-gain frequency at two cold points under the crossings' 10 MHz target
        (listed in signoff/pending).
+       On the macro, drawn with inn under 15 um of strap and listed with its layout in
+       signoff/meason.toml, the follower's closed-loop peaking (bench/peaking.sp, row
+       follower_peaking at most 2.34 dB, the peaking of two poles with 45 deg) reads 0.39 to
+       0.77 dB at the five corners (``signoff sim signoff/meason.toml peaking``) and 0.32 to
+       1.49 dB at the seven crossings, worst at ss, 0 C with low passives, the two-pole
+       equivalent of 50.2 deg (``signoff sim bench/crossings.toml peaking``). The same bench on
+       the separate leaves read 1.47 dB there. A run's netlists show that the decks of the
+       chain, noise, step, psrr, peaking and model's channel noise hold only the macro's
+       extraction, and the block benches each leaf's own. MACRO_ROWS
    * - AC
      - A vbp that stops following vdd, and a resistor and MIM between vdd and the wells, cannot
        raise the supply rejection; the first attempt (wells on the tail) was held back by the
@@ -359,3 +371,15 @@ severity, the fix, and the run that covers it with its result.
        PASS, 9.7 minutes of wall time (584 s) and 54.5 CPU-minutes (3,205 s user, 66 s system)
        on 8 cores, under the 150 CPU-minute budget. CI was not run on a 2-core machine; its CPU
        time alone puts such a run at 27 minutes of wall time or more.
+   * - AE
+     - The channel's 25 kit cells make a row about 40 um long, so with a tap cell only at each
+       end the middle cells' diffusion lies about 20 um from a tap, past rule LU.3 (15 um).
+     - medium
+     - The drivers stand in two rows above the core, away from the input pair, with cells apart
+       where a via stack needs room and one nwell and rail pair drawn over each row. The switch
+       phases' row has five tap cells at most 9.2 um apart, and the bit drivers' row a tap cell
+       before every pair of inverters, 4.6 um apart.
+     - ``signoff run signoff/channel.toml``: DRC (KLayout's deck and Magic's full rules, with
+       the row cells between taps) finds no error, LVS matches, the LEF check passes and the
+       planted fb strap fault is caught by LVS, SIGNOFF PASS. Magic's own full DRC in the
+       layout script (MEASON_DRC=1) reports 0 rules broken.

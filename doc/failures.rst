@@ -385,6 +385,27 @@ Unity-gain frequency under the crossings' target
    follower's margin needs the shorter resistor, so it stays, and the figure is listed in
    signoff/pending.
 
+Channel macro
+-------------
+
+Gate lines notched at the bundle
+   The first full DRC of the macro (Magic's rules) found 11 m3 width errors where each switch's
+   gate line turned into the bundle. The horizontal ended at the bundle line's centre while the
+   bundle's vertical began at the horizontal's centre, which left a notch 0.15 um wide at every
+   corner. Both wires now run half a width past the corner.
+
+vcm stubs short of the MIM plates
+   Two m4 spacing errors (met4.5b) sat at the ends of the stubs that feed vcm up into the
+   decoupling units. The units' bounding box starts 1 um below their top-plate m4, so the stubs
+   ended 0.4 um short of the plate, under the wide-metal spacing. They now reach 1 um into the
+   plates.
+
+Abstract with whole nets as pins
+   Magic's plain ``lef write`` gave each pin every shape of its net, li and m1 inside the kit
+   cells included, and the supplies their wells. The LEF check passed, but a router could have
+   landed on any of them. The abstract is now written with -pinonly, so the pins are the m3 boxes
+   on the edges and the two m4 straps, and the rest is obstruction.
+
 Model
 -----
 

@@ -548,5 +548,5 @@ foreach {name y use} [list vdd $vdd_y power vss $vss_y ground] {
 # The abstract comes with the layout: every pin on its own metal, the rest as obstruction.
 set lef_out [expr {[info exists ::env(LEF_OUT)] ? $::env(LEF_OUT) : "build/lef/meason_channel.lef"}]
 file mkdir [file dirname $lef_out]
-lef write $lef_out
+lef write $lef_out -pinonly
 finish_cell meason_channel

@@ -133,6 +133,58 @@ electrode sits within 0.5 mV of vcm on each plateau, with spikes at the 100 ns c
 
 ## Layout
 
+![meason_channel layout](doc/meason_channel_layout.png)
+
+meason_channel, the whole analog channel as one hard macro of 274.4 × 210.7 µm (0.0578 mm²,
+aspect 1.30), drawn by scripts/layout/meason_channel.tcl (`make layout`, which also writes its
+LEF abstract) and pictured by `make layout-png`. The script reads the drawn leaves from their
+GDS, places them with the kit cells and the vcm decoupling, and joins them with straps. It
+extracts as 426 MOS, 9 MIM units and 21 resistor strips, and matches its schematic in LVS.
+
+- The core sits at the macro's origin. The left corner inside its guard ring is empty in the
+  core's own layout, so sw_sense, sw_fol and sw_cal stand there with their inn straps on the
+  core's inn trunk, which makes inn under 15 µm of strap outside the core. sw_in and the
+  feedback network stand beside them, fb is 6 µm of m2 and elec 1 µm between sw_in and
+  sw_sense.
+- The comparator stands in the core's other empty corner, beside its out and inp trunks.
+- The four vcm decoupling units (MIM, 25 × 25 µm) lie over the trim DAC, where the core has no
+  m3 or m4, with their bottom plates on the core's guard ring.
+- The bias lies above the core with its vbp trunk over the core's. vbp runs straight down on m3
+  between two vss shields, and where eval_b crosses it, vbp bridges on m4 over a grounded m3
+  patch. No other switching line crosses elec, inn, fb or vbp.
+- The 25 kit-cell drivers stand in two rows above the core, the switch phases over the switches
+  and the bit drivers east of the core's bit pins, away from the input pair, with a tap cell at
+  most 10 µm from the next. Outputs reach their pins down channel tracks below the rows and
+  inputs come in on tracks above them.
+- Pins are m3 boxes on the edges (elec, vcm and out on the south edge, the logic pins on the
+  north edge), and vdd and vss are m4 straps along the north and south edges.
+
+| pin | edge | layer | x from the west edge (µm) |
+|---|---|---|---|
+| elec | south | met3 | 58.70 |
+| vcm | south | met3 | 203.01 |
+| out | south | met3 | 206.71 |
+| vss | south | met4 strap | whole width |
+| run | north | met3 | 54.35 |
+| eval | north | met3 | 65.39 |
+| en | north | met3 | 109.00 |
+| t5, t4, t3, t2, t1, t0 | north | met3 | 260.20 to 266.20, 1.2 µm apart |
+| strobe | north | met3 | 267.40 |
+| cmp | north | met3 | 269.18 |
+| vdd | north | met4 strap | whole width |
+
+The search logic's routed block sits north of the channel. The nets between the two blocks are
+its trim[5:0] to the channel's t5 to t0, run, eval and strobe to the pins of the same names, and
+the channel's cmp back to its cmp. en reaches both blocks from the IP's pin.
+
+| view | meason_channel | meason_sar (search logic) |
+|---|---|---|
+| SPICE netlist | spice/meason_channel.spice with the leaves' files in spice/ (schematic); build/extracted/meason_channel.spice from `signoff extract signoff/channel.toml meason_channel` (extraction, capacitance only) | SPICE_LOGIC_VIEW |
+| GDS | build/gds/meason_channel.gds (`make layout`) | build/flow/results/sky130hd/meason_sar/base/6_final.gds (`make flow`) |
+| LEF | build/lef/meason_channel.lef (`make layout`) | LEF_LOGIC_VIEW |
+| Verilog | | rtl/meason_sar.sv, and the routed netlist 6_final.v beside the GDS |
+| model | model/meason_model.py | |
+
 ![meason_core layout](doc/meason_core_layout.png)
 
 meason_core (op-amp and trim DAC), 273 × 137 µm, drawn by scripts/layout/meason_core.tcl in
@@ -209,8 +261,7 @@ The project needs these tools on the PATH:
 
 - `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure
   against the specification's limits, locked in signoff/meason.limits.toml,
-  signoff/core.limits.toml and signoff/leaves.limits.toml (and signoff/channel.limits.toml for
-  the channel macro, which is not drawn yet).
+  signoff/core.limits.toml, signoff/leaves.limits.toml and signoff/channel.limits.toml.
   The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
   OPEN means every failure is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim and its Icarus interface (ivlng), Icarus Verilog 13.
