@@ -67,13 +67,28 @@ layout-png: $(LAYOUT_GDS)
 FLOW_CORES   ?= 2
 FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/meason_sar/base
 FLOW_GDS     := $(FLOW_RESULTS)/6_final.gds
+FLOW_LEF     := $(FLOW_RESULTS)/meason_sar.lef
+FLOW_SPICE   := $(BUILD)/spice/meason_sar.spice
 FLOW_SOURCES := rtl/meason_sar.sv $(wildcard scripts/flow/*.mk scripts/flow/*.sdc scripts/flow/*.sh)
+KIT_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-flow: $(FLOW_GDS)
+flow: $(FLOW_GDS) $(FLOW_LEF) $(FLOW_SPICE)
 
-$(FLOW_GDS): $(FLOW_SOURCES)
+# The abstract is made in the same call as finish, because a later call of the stock Makefile
+# merges the GDS again.
+$(FLOW_GDS) $(FLOW_LEF) &: $(FLOW_SOURCES)
 	rm -rf $(BUILD)/flow
-	NUM_CORES=$(FLOW_CORES) scripts/flow/run_flow.sh
+	NUM_CORES=$(FLOW_CORES) scripts/flow/run_flow.sh finish generate_abstract
+
+# SPICE netlist of the routed block. Yosys runs with TMPDIR=/tmp because its abc can hang under a
+# long TMPDIR.
+$(FLOW_SPICE): $(FLOW_GDS) scripts/flow/write_spice.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	TMPDIR=/tmp FLOW_NETLIST=$(FLOW_RESULTS)/6_final.v \
+	  FLOW_LIBERTY=$(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	  FLOW_KIT_SPICE=$(KIT_CELLS)/spice/sky130_fd_sc_hd.spice \
+	  FLOW_SPICE=$@ yosys -q -l $(@:.spice=.log) -c scripts/flow/write_spice.tcl
 
 # doc/meason_sar_layout.png from the routed GDS
 flow-png: $(FLOW_GDS)

@@ -177,6 +177,25 @@ meason_sar (the search logic) goes through the kit's stock OpenROAD flow on sky1
 pictured by `make flow-png`. The routed block holds 122 cells (1,383 µm², without fill and tap
 cells) on a 65.9 × 65.9 µm die, with no routing, DRC or antenna violation (flow bench).
 
+`make flow` also writes the views needed to place the block beside the channel macro. The LEF
+abstract comes from the stock flow's generate_abstract step, run in the same call as finish, and
+the SPICE netlist is written from 6_final.v by Yosys (scripts/flow/write_spice.tcl).
+
+| view | file |
+|---|---|
+| GDS | build/flow/results/sky130hd/meason_sar/base/6_final.gds |
+| LEF abstract | build/flow/results/sky130hd/meason_sar/base/meason_sar.lef |
+| timing models | meason_sar_slow.lib and meason_sar_fast.lib beside the LEF |
+| SPICE netlist | build/spice/meason_sar.spice |
+
+The signal pins are on met3 at the west edge (cal_en, clk, en, ready, rst_n, run) and the east
+edge (cmp, sat, strobe, trim[5:0]), except eval, which is on met2 at the south edge. VDD and VSS
+are two met5 stripes each across the core. The abstract's OBS covers the placed area on every
+layer from nwell to met5. The SPICE netlist has one subcircuit meason_sar with VDD and VSS last
+among its pins. Each of its 122 instances is a kit cell in the port order of the kit's SPICE
+netlist, with VPWR and VPB on VDD and VGND and VNB on VSS. Fill and tap cells are left out, as in
+6_final.v, because they hold no transistors.
+
 ## Pins
 
 | pin | direction | function |
@@ -240,7 +259,7 @@ The chain deck took 49 s of CPU a plain run at tt on the extracted core on the 8
 the figures below (one ngspice thread, other jobs running). With the bias, switches and feedback
 network extracted too, one chain run took 1.37 times the CPU of one on the extracted core alone,
 the two run side by side. One trip-point run of bench/comp_trip.sp on the extracted comparator
-takes 4 to 6 s of CPU. The flow took 104 s of CPU and 83 s of wall time at NUM_CORES = 2. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
+takes 4 to 6 s of CPU. `make flow` took 107 s of CPU and 85 s of wall time at NUM_CORES = 2. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make blocks` runs the block benches at tt, and `make signoff` runs the channel's sign-off.
 Records outside CI:
 
