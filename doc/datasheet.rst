@@ -100,10 +100,12 @@ ss_cold and ss_hot are ss at 1.62 V, 0 and 70 C with high resistors and capacito
 at 1.98 V, 70 C with low ones, and fs_hot is the kit's fs at 1.62 V, 70 C with high ones). The
 last column gives the netlist behind the figure:
 
-- extracted: the op-amp and trim DAC (meason_core), the bias, the comparator, the four switches
-  and the feedback network drawn and extracted with capacitance only, the kit cells from their
-  SPICE netlists, and estimated wire loads for the routes between the blocks until the channel
-  macro is drawn.
+- extracted macro: the channel macro's flat extraction, capacitance only, with every leaf, the
+  kit-cell drivers and the wiring between them.
+- extracted leaves: the leaves' own extractions (the op-amp and trim DAC as meason_core, the bias,
+  the comparator, the four switches and the feedback network) joined in the bench's deck. The
+  offset, op-amp noise, loop and bias benches probe or break the circuit between the leaves, so
+  they cannot use the macro.
 - schematic: the block's schematic alone.
 - model: the model of doc/model.rst, fitted at the corner to block runs on the extracted core,
   against the channel's own .noise.
@@ -288,6 +290,71 @@ each stays listed in signoff/pending.
 
 Layout
 ------
+
+.. figure:: meason_channel_layout.png
+
+   meason_channel, the whole analog channel as one hard macro of 274.4 × 210.7 µm (0.0578 mm²),
+   drawn by scripts/layout/meason_channel.tcl (``make layout``, which also writes the LEF
+   abstract build/lef/meason_channel.lef, pictured by ``make layout-png``). The core sits in
+   the middle with the switches, the feedback network and the comparator in the empty corners
+   inside its guard ring, the vcm decoupling over the trim DAC, the bias above the core and the
+   kit-cell drivers in two rows beside it. DRC finds no error, LVS matches and the LEF check
+   passes (``signoff run signoff/channel.toml``).
+
+The macro's pins are met3 boxes 0.3 µm wide on its edges, and its supplies are met4 straps the
+width of the macro. The search logic's block goes north of the macro, next to the logic pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - x from the west edge (µm)
+   * - elec
+     - south
+     - met3
+     - 58.70
+   * - vcm
+     - south
+     - met3
+     - 203.01
+   * - out
+     - south
+     - met3
+     - 206.71
+   * - vss
+     - south
+     - met4 strap, y 0.2 to 1.8 µm
+     - whole width
+   * - run
+     - north
+     - met3
+     - 54.35
+   * - eval
+     - north
+     - met3
+     - 65.39
+   * - en
+     - north
+     - met3
+     - 109.00
+   * - t5 to t0
+     - north
+     - met3
+     - 260.20 to 266.20, 1.2 µm apart
+   * - strobe
+     - north
+     - met3
+     - 267.40
+   * - cmp
+     - north
+     - met3
+     - 269.18
+   * - vdd
+     - north
+     - met4 strap, y 208.9 to 210.5 µm
+     - whole width
 
 .. figure:: meason_core_layout.png
 

@@ -338,7 +338,14 @@ severity, the fix, and the run that covers it with its result.
        equivalent of 50.2 deg (``signoff sim bench/crossings.toml peaking``). The same bench on
        the separate leaves read 1.47 dB there. A run's netlists show that the decks of the
        chain, noise, step, psrr, peaking and model's channel noise hold only the macro's
-       extraction, and the block benches each leaf's own. MACRO_ROWS
+       extraction, and the block benches each leaf's own. ``signoff run
+       signoff/meason.toml`` on commit 8d8173e: every row met on the macro, with the residual
+       offset at most 0.191 mV (ss_cold sample 5; the flat extraction orders its devices anew,
+       so the seeds draw other mismatch than on the leaves), input current noise 0.715 nA
+       (fs_hot), settling 3.47 us (ss_cold), ready at 79.56 us, 137.0 uA at tt and Zt 21.9 to
+       29.0 kOhm. Its faults check then missed the two channel faults, which patched the
+       schematic that the decks no longer simulate; both now patch the macro's script and are
+       caught (``signoff run signoff/meason.toml --only faults``: 3 of 3).
    * - AC
      - A vbp that stops following vdd, and a resistor and MIM between vdd and the wells, cannot
        raise the supply rejection; the first attempt (wells on the tail) was held back by the

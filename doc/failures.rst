@@ -400,6 +400,14 @@ vcm stubs short of the MIM plates
    ended 0.4 um short of the plate, under the wide-metal spacing. They now reach 1 um into the
    plates.
 
+Channel faults in a schematic no bench simulates
+   With the macro listed with its layout, the first run of the faults check caught only the
+   logic fault. The two channel faults (sw_sense on fb, caught by settling, and sw_cal's gate
+   lines swapped, caught by model_noise) patched spice/meason_channel.spice, which the decks no
+   longer simulate, since they get the macro's extraction. Both slips now patch the macro's
+   script, where the channel's wiring is drawn, and are caught again: settling reads 11.29 us at
+   ss_cold, and model_noise 13.8 to 26.5 dB at the five corners.
+
 Abstract with whole nets as pins
    Magic's plain ``lef write`` gave each pin every shape of its net, li and m1 inside the kit
    cells included, and the supplies their wells. The LEF check passed, but a router could have

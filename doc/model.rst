@@ -200,12 +200,13 @@ so the fitted curve lies 1.8 dB under the transistors at 10 Hz and up to 0.6 dB 
 Planted fault
 -------------
 
-tests/faults/cal_switch_gates_swapped.patch swaps the gate lines of sw_cal in meason_channel, so
-sw_cal stays closed in run mode. The op-amp then holds its noise voltage across sw_cal, and the
+tests/faults/cal_switch_gates_swapped.patch swaps the gate lines of sw_cal in the channel macro's
+wiring (scripts/layout/meason_channel.tcl), so sw_cal stays closed in run mode. The op-amp then holds its noise voltage across sw_cal, and the
 current en/Ron,cal has to come from the electrode, so the equivalent input noise becomes
 en·((1 + Ron,sense/Ron,cal)·\|1/Zs + 1/Zf\| + 1/Ron,cal). The model's block runs do not use the
 channel's wiring, so the model stays where it was and the transistor reference moves. The
-faulted copy gives:
+faulted copy gives, on its macro's extraction (the faults check of ``signoff run
+signoff/meason.toml --only faults`` on the sources of this revision):
 
 .. list-table::
    :header-rows: 1
@@ -217,29 +218,29 @@ faulted copy gives:
      - ff_hot
      - fs_hot
    * - Input noise, transistors (nA rms)
-     - 8.72
-     - 3.25
-     - 4.45
-     - 13.64
-     - 5.32
+     - 9.07
+     - 3.22
+     - 4.50
+     - 14.60
+     - 5.83
    * - noise_error_db (dB)
-     - 22.5
-     - 13.9
+     - 22.8
+     - 13.8
      - 16.1
-     - 26.0
-     - 17.7
+     - 26.5
+     - 18.3
    * - Density error at 100 Hz (dB)
-     - -26.3
-     - -16.8
-     - -19.4
-     - -30.4
-     - -21.2
+     - -26.5
+     - -16.7
+     - -19.5
+     - -30.7
+     - -21.5
    * - Density error at 10 kHz (dB)
-     - -22.3
-     - -13.7
+     - -22.5
+     - -13.5
      - -15.8
-     - -25.7
-     - -17.4
+     - -26.0
+     - -18.0
 
 The row model_noise catches it at every corner, at least 12 dB past its limit.
 

@@ -7,17 +7,18 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Netlist behind each bench's figures. Every analog block is drawn, so every analog bench
-# simulates the blocks' extractions, joined by the channel's schematic.
+# Netlist behind each bench's figures. Benches that instantiate the channel simulate the
+# macro's flat extraction; the others join the leaves' own extractions in the deck.
 SOURCES = {
-    "chain": "extracted",
-    "offset": "extracted",
-    "noise": "extracted",
-    "opnoise": "extracted",
-    "loop": "extracted",
-    "step": "extracted",
-    "psrr": "extracted",
-    "bias": "extracted",
+    "chain": "extracted macro",
+    "offset": "extracted leaves",
+    "noise": "extracted macro",
+    "opnoise": "extracted leaves",
+    "loop": "extracted leaves",
+    "step": "extracted macro",
+    "psrr": "extracted macro",
+    "peaking": "extracted macro",
+    "bias": "extracted leaves",
     "model": "model",
     "logic": "RTL and gates",
     "flow": "routed",

@@ -36,10 +36,10 @@ def test_known_table():
     assert result.returncode == 0, result.stderr
     table = entries(result.stdout)
     assert table["Input-referred current noise"] == [
-        "tt, ss_hot, ff_hot", "0.61", "0.65", "0.69", "nA rms", "≤ 1", "extracted"]
+        "tt, ss_hot, ff_hot", "0.61", "0.65", "0.69", "nA rms", "≤ 1", "extracted macro"]
     assert table["Residual input offset"] == [
-        "tt, ss_cold, 2 seeds each", "0.02", "0.02 to 0.12", "0.31", "mV", "≤ 0.6", "extracted"]
-    assert table["Supply rejection at 1 kHz"][1:] == ["56.2", "64.9", "64.9", "dB", "≥ 60 (stretch)", "extracted"]
+        "tt, ss_cold, 2 seeds each", "0.02", "0.02 to 0.12", "0.31", "mV", "≤ 0.6", "extracted macro"]
+    assert table["Supply rejection at 1 kHz"][1:] == ["56.2", "64.9", "64.9", "dB", "≥ 60 (stretch)", "extracted macro"]
     assert table["Worst slack, fast corner"] == [
         "one run, no analog corner", "0.25", "0.25", "0.25", "ns", "≥ 0", "routed"]
     assert "a test run" in result.stdout.splitlines()[0]
@@ -93,7 +93,7 @@ def test_markdown_gets_a_netlist_column():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0].endswith("| Status | Netlist |")
-    assert lines[2].startswith("| Input-referred current noise |") and lines[2].endswith("| extracted |")
+    assert lines[2].startswith("| Input-referred current noise |") and lines[2].endswith("| extracted macro |")
     assert lines[4].endswith("| routed |")
 
 

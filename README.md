@@ -179,9 +179,9 @@ the channel's cmp back to its cmp. en reaches both blocks from the IP's pin.
 
 | view | meason_channel | meason_sar (search logic) |
 |---|---|---|
-| SPICE netlist | spice/meason_channel.spice with the leaves' files in spice/ (schematic); build/extracted/meason_channel.spice from `signoff extract signoff/channel.toml meason_channel` (extraction, capacitance only) | SPICE_LOGIC_VIEW |
+| SPICE netlist | spice/meason_channel.spice with the leaves' files in spice/ (schematic); build/extracted/meason_channel.spice from `signoff extract signoff/channel.toml meason_channel` (extraction, capacitance only) | build/spice/meason_sar.spice (`make flow`, from 6_final.v by scripts/flow/write_spice.tcl) |
 | GDS | build/gds/meason_channel.gds (`make layout`) | build/flow/results/sky130hd/meason_sar/base/6_final.gds (`make flow`) |
-| LEF | build/lef/meason_channel.lef (`make layout`) | LEF_LOGIC_VIEW |
+| LEF | build/lef/meason_channel.lef (`make layout`) | build/flow/results/sky130hd/meason_sar/base/meason_sar.lef (`make flow`), with the timing models meason_sar_slow.lib and meason_sar_fast.lib beside it |
 | Verilog | | rtl/meason_sar.sv, and the routed netlist 6_final.v beside the GDS |
 | model | model/meason_model.py | |
 
@@ -229,18 +229,9 @@ meason_sar (the search logic) goes through the kit's stock OpenROAD flow on sky1
 pictured by `make flow-png`. The routed block holds 122 cells (1,383 µm², without fill and tap
 cells) on a 65.9 × 65.9 µm die, with no routing, DRC or antenna violation (flow bench).
 
-`make flow` also writes the views needed to place the block beside the channel macro. The LEF
-abstract comes from the stock flow's generate_abstract step, run in the same call as finish, and
-the SPICE netlist is written from 6_final.v by Yosys (scripts/flow/write_spice.tcl).
-
-| view | file |
-|---|---|
-| GDS | build/flow/results/sky130hd/meason_sar/base/6_final.gds |
-| LEF abstract | build/flow/results/sky130hd/meason_sar/base/meason_sar.lef |
-| timing models | meason_sar_slow.lib and meason_sar_fast.lib beside the LEF |
-| SPICE netlist | build/spice/meason_sar.spice |
-
-The signal pins are on met3 at the west edge (cal_en, clk, en, ready, rst_n, run) and the east
+`make flow` also writes the block's views listed with the macro's above. The LEF abstract comes
+from the stock flow's generate_abstract step, run in the same call as finish, and the SPICE
+netlist is written from 6_final.v by Yosys (scripts/flow/write_spice.tcl). The signal pins are on met3 at the west edge (cal_en, clk, en, ready, rst_n, run) and the east
 edge (cmp, sat, strobe, trim[5:0]), except eval, which is on met2 at the south edge. VDD and VSS
 are two met5 stripes each across the core. The abstract's OBS covers the placed area on every
 layer from nwell to met5. The SPICE netlist has one subcircuit meason_sar with VDD and VSS last
@@ -306,11 +297,10 @@ case):
 
     make test
 
-The chain deck took 49 s of CPU a plain run at tt on the extracted core on the 8-core machine of
-the figures below (one ngspice thread, other jobs running). With the bias, switches and feedback
-network extracted too, one chain run took 1.37 times the CPU of one on the extracted core alone,
-the two run side by side. One trip-point run of bench/comp_trip.sp on the extracted comparator
-takes 4 to 6 s of CPU. `make flow` took 107 s of CPU and 85 s of wall time at NUM_CORES = 2. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
+One plain chain run at tt on the macro's flat extraction took 64.7 s of CPU on the 8-core machine
+of the figures below (one ngspice thread, other jobs running).
+One trip-point run of bench/comp_trip.sp on the extracted comparator takes 4 to 6 s of CPU.
+`make flow` took 107 s of CPU and 85 s of wall time at NUM_CORES = 2. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make blocks` runs the block benches at tt, and `make signoff` runs the channel's sign-off.
 Records outside CI:
 
