@@ -1,12 +1,10 @@
-# The channel macro: the drawn leaves, the vcm decoupling and the kit-cell drivers, joined by
-# straps. The leaves are read from their own GDS, so `make layout` builds them first. Leaf pin
-# positions below are the ones their scripts draw.
-
+# LEAVES
+# Read from their own GDS, so `make layout` builds them first. The pin positions used below are
+# the ones their scripts draw.
 source [file join [file dirname [info script]] primitives.tcl]
-set build [expr {[info exists ::env(LEAF_GDS)] ? $::env(LEAF_GDS) : "build/gds"}]
 foreach leaf {meason_core meason_bias meason_comp meason_feedback meason_tgate_in meason_tgate_sense
         meason_tgate_fol meason_tgate_cal} {
-    gds read [file join $build $leaf.gds]
+    gds read build/gds/$leaf.gds
 }
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 begin_cell meason_channel
