@@ -377,7 +377,10 @@ severity, the fix, and the run that covers it with its result.
        clone of commit dd7171b with an empty HOME: 189 tests passed, all three sign-offs SIGNOFF
        PASS, 9.7 minutes of wall time (584 s) and 54.5 CPU-minutes (3,205 s user, 66 s system)
        on 8 cores, under the 150 CPU-minute budget. CI was not run on a 2-core machine; its CPU
-       time alone puts such a run at 27 minutes of wall time or more.
+       time alone puts such a run at 27 minutes of wall time or more. With the channel macro,
+       one chain run on its flat extraction took 64.7 s of CPU at tt (8-core machine), and
+       ``.ci/run`` on a clean clone of commit e7a45b2 took 796 s of wall time and 74.4
+       CPU-minutes on 8 cores, 194 tests passed and all four sign-offs SIGNOFF PASS.
    * - AE
      - The channel's 25 kit cells make a row about 40 um long, so with a tap cell only at each
        end the middle cells' diffusion lies about 20 um from a tap, past rule LU.3 (15 um).

@@ -313,31 +313,26 @@ set x -84.0
 set taps {}
 proc next {type {gap 0} {flip 0}} {
     set p [kit $type [expr {$::x + $gap}] $::row_y $flip]
+    if {$gap > 0} { dict set p gap [expr {$::x + $gap / 2.0}] }
     set ::x [dict get $p x1]
     if {$type eq "tapvpwrvgnd_1"} { lappend ::taps [expr {[dict get $p x0] + 0.23}] }
     return $p
 }
 set mode_x0 $x
-next tapvpwrvgnd_1
-set run_gap [expr {$x + 0.69}]
-set run_b [next inv_2 1.38]
-set run_on [next inv_2]
-next tapvpwrvgnd_1
-set en_gap [expr {$x + 0.69}]
-set en_b [next inv_1 1.38]
-set fol_on [next nor3_1]
-set fol_onb [next inv_1]
-next tapvpwrvgnd_1
-set eval_gap [expr {$x + 0.69}]
-set delay1 [next dlygate4sd3_1 1.38]
-set delay2 [next dlygate4sd3_1]
-next tapvpwrvgnd_1
-set eval_gap2 [expr {$x + 0.69}]
-set eval_b [next inv_1 1.38]
-set cal_on [next inv_1]
-set cal_onb [next inv_1]
-next tapvpwrvgnd_1
+foreach {name type gap} {
+    -       tapvpwrvgnd_1 0      run_b   inv_2 1.38          run_on  inv_2 0
+    -       tapvpwrvgnd_1 0      en_b    inv_1 1.38          fol_on  nor3_1 0     fol_onb inv_1 0
+    -       tapvpwrvgnd_1 0      delay1  dlygate4sd3_1 1.38  delay2  dlygate4sd3_1 0
+    -       tapvpwrvgnd_1 0      eval_b  inv_1 1.38          cal_on  inv_1 0      cal_onb inv_1 0
+    -       tapvpwrvgnd_1 0} {
+    set p [next $type $gap]
+    if {$name ne "-"} { set $name $p }
+}
 set mode_x1 $x
+set run_gap [dict get $run_b gap]
+set en_gap [dict get $en_b gap]
+set eval_gap [dict get $delay1 gap]
+set eval_gap2 [dict get $eval_b gap]
 set mode_taps $taps
 rails $mode_x0 $mode_x1 $row_y
 
@@ -410,14 +405,13 @@ set bit_x0 $x
 set pairs {}
 foreach bit {5 4 3 2 1 0 h} {
     next tapvpwrvgnd_1
-    set gap [expr {$x + 0.69}]
     set first [next inv_1 1.38]
     set second [next inv_1 0 1]
-    lappend pairs $bit $gap $first $second
+    lappend pairs $bit [dict get $first gap] $first $second
 }
 next tapvpwrvgnd_1
-set strobe_gap [expr {$x + 0.69}]
 set strobe_buf [next buf_2 1.38]
+set strobe_gap [dict get $strobe_buf gap]
 next tapvpwrvgnd_1
 set bit_x1 $x
 set bit_taps $taps

@@ -50,49 +50,64 @@ the op-amp waits as a follower.
 
 ## Results
 
-All three sign-offs (signoff/meason.toml, signoff/core.toml and signoff/leaves.toml) end SIGNOFF
-PASS. The tables are spec/table.md as `signoff run` wrote them in `.ci/run` on a clean clone of
-commit dd7171b, with a netlist column added by scripts/datasheet_table.py. The op-amp and trim DAC
-(meason_core), the bias, the comparator, the four switches and the feedback network are drawn and
-extracted with capacitance only, and every analog bench simulates those extractions. The kit
-cells are simulated from their SPICE netlists, and the routes between the blocks stay estimated
-wire loads in meason_channel.spice until the channel macro is drawn. signoff labels a row "on the
-schematic" when its bench holds kit cells, and the netlist column says what the figure comes
-from (the extracted blocks, the model, the logic in Icarus, or the routed search logic). The chain
-and offset rows hold 10 fixed mismatch seeds at each of their four corners (tt 1.8 V 27 C,
-ss_cold 1.62 V 0 C, ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C), the logic and flow rows run once
-with no analog corner, and the other rows one plain run at each of the five corners (the four and
-fs_hot, the kit's fs at 1.62 V 70 C). The datasheet gives the least, typical and greatest figure
-of each row.
+All four sign-offs (signoff/meason.toml, signoff/channel.toml, signoff/core.toml and
+signoff/leaves.toml) end SIGNOFF PASS. The tables are spec/table.md as `signoff run` wrote them
+in `.ci/run` on a clean clone of commit e7a45b2, with a netlist column added by
+scripts/datasheet_table.py. The whole analog channel is drawn as one macro, and every bench that
+instantiates the channel (chain, noise, step, psrr, peaking, and the model's channel noise)
+simulates the macro's flat extraction, capacitance only, with every leaf, the kit-cell drivers
+and the wiring between them ("extracted macro"). The offset, op-amp noise, loop and bias benches
+probe or break the circuit between the leaves, so they join the leaves' own extractions in the
+deck ("extracted leaves"). signoff labels a row "on the schematic" when its bench holds kit cells
+of its own (the chain's input buffers). The chain and offset rows hold 10 fixed mismatch seeds at
+each of their four corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ss_hot 1.62 V 70 C, ff_hot
+1.98 V 70 C), the logic and flow rows run once with no analog corner, and the other rows one
+plain run at each of the five corners (the four and fs_hot, the kit's fs at 1.62 V 70 C). The
+datasheet gives the least, typical and greatest figure of each row. The macro's flat extraction
+orders its devices anew, so the chain's seeds draw other mismatch than they did on the separate
+leaves (worst residual 0.191 mV here, 0.086 mV on the leaves).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.0858 | mV | ff_hot sample 10 | 0.0038 | 0.0858 | met on the schematic | extracted |
-| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | -0.64678 | mV | tt sample 1 | -1.944 | 0.26074 | measured (stretch) | extracted |
-| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.71545 | nA rms | fs_hot | 0.65367 | 0.71545 | met on the schematic | extracted |
-| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 10.89 | nV/rtHz | fs_hot | 9.1376 | 10.89 | met | extracted |
-| Loop phase margin with the Randles electrode | at least 55 | 81.081 | deg | ff_hot | 81.081 | 92.717 | met | extracted |
-| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.482 | us | ss_cold | 0.312 | 3.482 | met on the schematic | extracted |
-| Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.563 | us | fs_hot | 79.549 | 79.563 | met on the schematic | extracted |
-| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.473 | us | fs_hot | 10.588 | 13.473 | met | extracted |
-| Supply current after calibration, zero input current | at most 160 | 137.01 | uA | tt | 137.01 | 137.01 | met on the schematic | extracted |
-| Supply rejection at 1 kHz, referred to the input | at least 60 | 61.45 | dB | ss_cold | 61.45 | 70.932 | met on the schematic (stretch) | extracted |
-| Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.945 | kOhm | tt | 24.945 | 24.945 | met on the schematic | extracted |
-| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.916 | kOhm | ff_hot | 21.916 | 29.04 | met on the schematic | extracted |
-| Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 | 0.059689 | dB | ss_cold | 0.0027712 | 0.059689 | met on the schematic | model |
+| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.1911 | mV | ss_cold sample 5 | 0.0058 | 0.1911 | met on the schematic | extracted macro |
+| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | -0.64678 | mV | tt sample 1 | -1.944 | 0.26074 | measured (stretch) | extracted leaves |
+| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.71547 | nA rms | fs_hot | 0.65367 | 0.71547 | met | extracted macro |
+| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 10.89 | nV/rtHz | fs_hot | 9.1376 | 10.89 | met | extracted leaves |
+| Loop phase margin with the Randles electrode | at least 55 | 81.081 | deg | ff_hot | 81.081 | 92.717 | met | extracted leaves |
+| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.472 | us | ss_cold | 0.312 | 3.472 | met | extracted macro |
+| Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.563 | us | fs_hot | 79.549 | 79.563 | met on the schematic | extracted macro |
+| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.473 | us | fs_hot | 10.588 | 13.473 | met | extracted leaves |
+| Supply current after calibration, zero input current | at most 160 | 137.01 | uA | tt | 137.01 | 137.01 | met on the schematic | extracted macro |
+| Supply rejection at 1 kHz, referred to the input, at the trim code that the power-up search finds | at least 60 | 61.45 | dB | ss_cold | 61.45 | 70.931 | met (stretch) | extracted macro |
+| Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.945 | kOhm | tt | 24.945 | 24.945 | met on the schematic | extracted macro |
+| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.916 | kOhm | ff_hot | 21.916 | 29.04 | met on the schematic | extracted macro |
+| Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 | 0.059584 | dB | ss_cold | 0.002643 | 0.059584 | met on the schematic | model |
 | Self-checking RTL bench of the offset search | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
 | Worst setup, hold, recovery or removal slack of the hardened search logic, slow corner, 5% derate | at least 0 | 0.469 | ns | tt | 0.469 | 0.469 | met | routed |
 | Worst setup, hold, recovery or removal slack of the hardened search logic, fast corner, 5% derate | at least 0 | 0.215 | ns | tt | 0.215 | 0.215 | met | routed |
 | Routing, DRC and antenna violations of the hardened search logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
+| Closed-loop peaking of the calibration follower from vcm to out, reset phase, within what 45 deg of phase margin gives | at most 2.34 | 0.76646 | dB | ss_cold | 0.38598 | 0.76646 | met | extracted macro |
 
-The stretch row psrr is printed and gates nothing. It is met at the mid-scale code, but after
-three recorded attempts (doc/failures.rst) it misses 60 dB at code 40, which mismatch seeds reach
-(54.99 dB at ss_cold), and at three crossings, so it stays listed in signoff/pending with the other
-figures of the plan that are not met. The faults
-check catches all three planted faults of the channel (sw_sense on the feedback node, caught by
-settling; sw_cal's gate lines swapped, caught by model_noise; strobe one clock early, caught by
+The stretch row psrr is printed and gates nothing. Its bench still sets the mid-scale code, where
+the row is met, while the row now names the code that the power-up search finds; the trim-search
+bench is not built yet. After three recorded attempts (doc/failures.rst) it misses 60 dB at code
+40, which mismatch seeds reach (54.99 dB at ss_cold on the extracted leaves), and at three
+crossings, so both stay listed in signoff/pending with the other figures of the plan that are not
+met. The project's row follower_peaking reads the calibration follower's closed-loop peaking on
+the macro (doc/corners.rst, "The macro"). The faults check catches all three planted faults of
+the channel: sw_sense strapped to fb in the macro's wiring (caught by settling), sw_cal's gate
+lines swapped in the macro's wiring (caught by model_noise) and strobe one clock early (caught by
 logic_failures).
+
+`signoff run signoff/channel.toml` judges the macro alone (verdict SIGNOFF PASS): zero DRC errors
+in KLayout's deck and Magic's rules, an LVS match of the flat extraction (426 MOS, 9 MIM units, 21
+resistor strips), the LEF check, the planted layout fault caught (the fb strap landing on
+sw_sense's electrode side), and the specification's noise row on the macro.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included, drawn and extracted channel (.noise) | at most 1 | 0.71547 | nA rms | fs_hot | 0.65367 | 0.71547 | met |
 
 `signoff run signoff/core.toml` judges the drawn core alone (verdict SIGNOFF PASS): zero DRC errors
 in KLayout's deck and Magic's rules, an LVS match, the planted layout fault caught (the Miller
@@ -285,8 +300,8 @@ The project needs these tools on the PATH:
 
 ## Running
 
-The main job builds the search logic (for d_cosim and through the OpenROAD flow) and the drawn
-core, then runs the whole channel at the typical corner (supply ramp, bias start-up,
+The main job builds the search logic (for d_cosim and through the OpenROAD flow), the drawn
+leaves and the channel macro, then runs the whole channel at the typical corner (supply ramp, bias start-up,
 calibration in d_cosim, then the ±20 µA pulses), printing its figures (`SAMPLES=10` adds the ten
 mismatch seeds):
 
@@ -313,11 +328,12 @@ Records outside CI:
 | `make plot` | the chain at tt | doc/chain_tt.png | |
 
 `.ci/run` builds everything, runs the tests and every sign-off of signoff/ from a clean clone,
-and prints its own CPU and wall time at the end. One run in a clean clone of commit dd7171b with
-CI=true and an empty HOME, on an 8-core machine, took 9.7 minutes of wall time (584 s) and 54.5
-CPU-minutes (3,205 s user and 66 s system). Most of it is `signoff run signoff/meason.toml`,
-whose spec checks took 352 s of wall time in that run; the spec checks of the drawn leaves
-took 63 s. CI was not run on a machine with fewer cores.
+and prints its own CPU and wall time at the end. One run in a clean clone of commit e7a45b2 with
+CI=true, an empty HOME and shared/ beside it, on an 8-core machine, took 13.3 minutes of wall
+time (796 s) and 74.4 CPU-minutes (4,381 s user and 81 s system), with 194 tests passed. Most of
+it is `signoff run signoff/meason.toml`, whose spec checks took 472 s of wall time in that run
+and its faults check 81 s; the channel macro's whole sign-off took under a minute. CI was not
+run on a machine with fewer cores; its CPU time alone puts a 2-core run at about 40 minutes.
 
 ## Files
 
