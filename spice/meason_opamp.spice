@@ -8,14 +8,29 @@ XM1 da inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad
 XM2 db inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad=145 ps=1062.18 pd=1011.6
 
 * MIRROR LOAD
+* The lvt stacks carry a fixed share of the pair current, set from g by the replica below, and
+* M8 and M9 carry the rest. M8 is an nfet_01v8 at about M6's density, so da sits at db's level
+* at every corner and the pair's output conductance sees no difference between its drains.
 * Three L = 8 devices in series per side, because nfet_01v8_lvt is binned only up to L = 8.
 * The long stack keeps the load's gm and flicker noise low.
-XM3_1 da da n3_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
-XM3_2 n3_1 da n3_2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
-XM3_3 n3_2 da vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
-XM4_1 db da n4_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
-XM4_2 n4_1 da n4_2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
-XM4_3 n4_2 da vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+XM3_1 da g n3_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+XM3_2 n3_1 g n3_2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+XM3_3 n3_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+XM4_1 db g n4_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+XM4_2 n4_1 g n4_2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+XM4_3 n4_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+XM8 da da vss vss sky130_fd_pr__nfet_01v8 w=39 l=20 nf=3 as=5.655 ad=3.77 ps=33.74 pd=27.16  $ longest bin, for flicker noise
+XM9 db da vss vss sky130_fd_pr__nfet_01v8 w=39 l=20 nf=3 as=5.655 ad=3.77 ps=33.74 pd=27.16
+
+* STACK BIAS
+* Three reference units through a replica of one pair half into two fingers of the stack, so the
+* stacks take 2.5 times 11.3 uA. MPc holds MPg's drain near the tail, so that MPg and M5 see the
+* same drain voltage and their ratio holds at 1.62 V, where M5 is near the edge of saturation.
+XMPg tg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=3 as=2.32 ad=2.32 ps=18.28 pd=18.28
+XMPc g inp tg tail sky130_fd_pr__pfet_01v8_lvt w=200 l=2.5 nf=8 as=29 ad=29 ps=212.32 pd=212.32  $ eight pair fingers at the row ends, in the pair's well
+XMg_1 g g ng_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
+XMg_2 ng_1 g ng_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
+XMg_3 ng_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
 
 * SECOND STAGE
 * M6 must sink 80 uA at out = 0.23 V, so it runs near weak inversion. Its higher threshold
