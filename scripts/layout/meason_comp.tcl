@@ -15,33 +15,10 @@ dict for {key value} $size { set $key $value }
 source [file join [file dirname [info script]] primitives.tcl]
 begin_cell meason_comp
 
-# Row of fingers with end caps on both sides, no gate contacts. sdnets has one net per
-# strip. Returns the strip and gate centres in the form that bus reads.
+# Row of fingers with bare end caps, contacted by gate_pad
 proc fets {x0 yb w l gate diff dcon sdw sdnets} {
-    set n [expr {[llength $sdnets] - 1}]
-    set yt [expr {$yb + $w}]
-    set pitch [expr {$sdw + $l}]
-    set xend [expr {$x0 + ($n + 1) * $sdw + $n * $l}]
-    r $diff $x0 $yb $xend $yt
-    set sdx {}
-    for {set k 0} {$k <= $n} {incr k} {
-        set xc [expr {$x0 + $k * $pitch + $sdw / 2.0}]
-        lappend sdx $xc
-        r $dcon [expr {$xc - 0.085}] [expr {$yb + 0.1}] [expr {$xc + 0.085}] [expr {$yt - 0.1}]
-        r li [expr {$xc - 0.085}] [expr {$yb + 0.02}] [expr {$xc + 0.085}] [expr {$yt - 0.02}]
-        r m1 [expr {$xc - 0.18}] [expr {$yb + 0.04}] [expr {$xc + 0.18}] [expr {$yt - 0.04}]
-        r mcon [expr {$xc - 0.085}] [expr {$yb + 0.1}] [expr {$xc + 0.085}] [expr {$yt - 0.1}]
-    }
-    set gx {}
-    for {set k 0} {$k < $n} {incr k} {
-        set g0 [expr {$x0 + $sdw + $k * $pitch}]
-        set g1 [expr {$g0 + $l}]
-        lappend gx [expr {($g0 + $g1) / 2.0}]
-        r $gate $g0 $yb $g1 $yt
-        r poly $g0 [expr {$yb - 0.13}] $g1 $yb
-        r poly $g0 $yt $g1 [expr {$yt + 0.13}]
-    }
-    return [dict create sdx $sdx sdnets $sdnets gx $gx x0 $x0 x1 $xend yb $yb yt $yt]
+    set gnets [lrepeat [expr {[llength $sdnets] - 1}] E]
+    return [mosrow $x0 $yb $w $l $gate $diff $dcon $sdw $sdnets $gnets none none]
 }
 
 # Gate contact: poly from the diffusion edge y0 out to y, across to x, and a pad with m1 there

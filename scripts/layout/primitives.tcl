@@ -83,7 +83,9 @@ proc guard_ring {x0 y0 x1 y1} {
 # FINGER ROW
 # Horizontal diffusion, vertical gates. sdnets has one net per source or drain strip and
 # gnets one per gate: the net of the top strap, of the bottom strap, D for a dummy tied
-# to its outer strip, or T for a dummy whose pad the caller ties to a rail. Every strip carries li and m1 over its contacts. Returns a dict with
+# to its outer strip, T for a dummy whose pad the caller ties to a rail, P for a gate run
+# up to a contact that the caller draws, or E for a gate with bare end caps that the
+# caller contacts. Every strip carries li and m1 over its contacts. Returns a dict with
 # the strip centres and nets, the gate centres and the strap heights.
 proc mosrow {x0 yb w l gate diff dcon sdw sdnets gnets topnet botnet} {
     set n [llength $gnets]
@@ -139,6 +141,9 @@ proc mosrow {x0 yb w l gate diff dcon sdw sdnets gnets topnet botnet} {
             # Own contact, drawn by the caller
             r poly $g0 $yt $g1 $ytop1
             r poly $g0 [expr {$yb - 0.13}] $g1 $yb
+        } elseif {$net eq "E"} {
+            r poly $g0 [expr {$yb - 0.13}] $g1 $yb
+            r poly $g0 $yt $g1 [expr {$yt + 0.13}]
         } elseif {$net eq $topnet} {
             r poly $g0 $yt $g1 $ytop0
             r poly $g0 [expr {$yb - 0.13}] $g1 $yb
