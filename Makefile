@@ -5,7 +5,6 @@ BUILD    := build
 VVP      := $(BUILD)/rtl/meason_sar.vvp
 RTL      := rtl/meason_sar.sv rtl/meason_sar_cosim.sv
 BLOCKS   := bias comp tgate follower offset opnoise codes
-PYTHON   ?= python3
 JOBS     ?= 6
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,fs_hot
 
@@ -18,10 +17,25 @@ OFFSET_SEEDS ?= 100
 CHAIN_SEEDS  ?= 10
 CHAIN_DRAW   ?= 2
 
-.PHONY: all rtl layout layout-png chain plot bench blocks test signoff crossings montecarlo yield clean
+.PHONY: all venv rtl layout layout-png chain plot bench blocks test signoff crossings montecarlo yield clean
 .PHONY: flow flow-png
 
-all: rtl layout flow
+all: venv rtl layout flow
+
+# PYTHON PACKAGES
+# The pinned packages of requirements.txt go into a virtual environment under build/, because
+# Debian's python3 refuses pip outside one (PEP 668). The scripts of make and of every bench run
+# with its python.
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(VVP)
 
@@ -112,9 +126,7 @@ blocks: all
 	@for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER) --samples $(SAMPLES) || exit 1; done
 	signoff sim $(CONFIG) opshares --schematic --corner $(CORNER)
 
-# The tests install the pinned packages that the scripts import.
-test:
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

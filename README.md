@@ -295,8 +295,12 @@ The project needs these tools on the PATH:
 - Yosys with read_slang (the logic bench's gate-level netlist), and OpenROAD with its
   flow scripts in $FLOW_HOME and OpenSTA (the search logic's layout and timing).
 - The SKY130 PDK under $PDK_ROOT (sky130A, sky130_fd_pr and sky130_fd_sc_hd).
-- Python 3. `make test` installs the pinned numpy, matplotlib and pytest of requirements.txt.
-  The model and its bench use numpy alone, so scipy is not needed.
+- Python 3 with its venv module (python3-venv on Debian). The first `make` of the main job or
+  of the tests installs the pinned numpy, matplotlib and pytest of requirements.txt into a
+  virtual environment in build/venv, and installs them again when requirements.txt changes.
+  The tests, the scripts of the make targets and the scripts of the benches run with
+  build/venv/bin/python, so `signoff sim` and `signoff run` need `make all` first. The model and
+  its bench use numpy alone, so scipy is not needed.
 
 ## Running
 
