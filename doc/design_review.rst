@@ -177,9 +177,12 @@ severity, the fix, and the run that covers it with its result.
    * - N
      - ``make test`` needed pytest and numpy, which only .ci/run installed.
      - medium
-     - ``make test`` installs the pinned packages of requirements.txt first.
-     - On this machine pytest was not installed before the first ``make test``, which installed
-       it and passed. CI runs the same command in a clean clone with an empty HOME.
+     - ``make all`` and ``make test`` install the pinned packages of requirements.txt into a
+       virtual environment in build/venv, because Debian's python3 refuses pip outside one, and
+       the scripts of the make targets and benches run with its python.
+     - ``make test`` in a clean clone with an empty HOME and Debian's python3 first on the PATH:
+       194 passed. The step and model benches at tt (``signoff sim``) with the same PATH ran
+       their scripts from build/venv.
    * - O
      - Series strings of shared-node multi-finger devices cannot be drawn so that LVS matches.
      - medium
