@@ -1,4 +1,6 @@
 Meason psrr: supply rejection at 1 kHz, referred to the input
+* The .ac of the psrr bench: scripts/psrr_search.py sets run_mode.inc's code to the one that the
+* power-up search finds (bench/psrr_search.sp) before it runs this deck.
 .include bench/run_mode.inc
 
 * ELECTRODE

@@ -240,6 +240,44 @@ gives 65.4 to 85.8 dB. The unity-gain frequency is under the crossings' 10 MHz a
 the nulling resistor that the follower needs gives less lift near crossover (Design failures,
 "Unity-gain frequency under the crossings' target").
 
+The psrr row is now read at the trim-search code. The bench psrr (scripts/psrr_search.py) holds
+the channel in evaluate with the half unit on (bench/psrr_search.sp), bisects the code bit 5
+first on the sign of out - vcm at one operating point per trial, then runs the .ac of
+bench/psrr.sp in run mode at that code. The table below is from ``signoff sim
+signoff/meason.toml psrr --corner tt`` and ``--corner ss_cold,ss_hot,ff_hot,fs_hot -j 2`` on
+the commit that adds this bench (after 03d7006), simulated from the extracted macro. The chain
+codes are those of the plain chain runs in the table above; ``signoff sim signoff/meason.toml
+chain --corner tt`` on the same revision gives the same code at tt. Every search code equals its
+chain code. ss_cold misses the stretch row's 60 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Search code
+     - Chain code
+     - Supply rejection at 1 kHz (dB)
+   * - tt
+     - 36
+     - 36
+     - 66.96
+   * - ss_cold
+     - 34
+     - 34
+     - 59.35
+   * - ss_hot
+     - 37
+     - 37
+     - 61.80
+   * - ff_hot
+     - 39
+     - 39
+     - 67.45
+   * - fs_hot
+     - 41
+     - 41
+     - 60.60
+
 Crossings
 ---------
 

@@ -21,6 +21,9 @@ BLOCKS = {
     "peaking": "channel",
 }
 
+# Command benches, whose figures are in command.log rather than the deck's run.log
+COMMAND_BENCHES = {"psrr"}
+
 # Design targets of the blocks, judged beside the specification's rows: (figure, min, max, why)
 TARGETS = [
     ("opnoise.gbw_mhz", 10, None, "gain-bandwidth for settling"),
@@ -90,7 +93,8 @@ def table(run_folder, limits_path, config_path):
         wanted = [entry for entry in judged if entry[0].startswith(bench + ".")]
         for crossing in crossings:
             folder = os.path.join(run_folder, bench, "spec", bench, crossing)
-            figures = read_figures(folder, [entry[0].split(".", 1)[1] for entry in wanted])
+            logs = ("command.log",) if bench in COMMAND_BENCHES else ("run.log", "post.log")
+            figures = read_figures(folder, [entry[0].split(".", 1)[1] for entry in wanted], logs)
             for figure, low, high, why, stretch in wanted:
                 value = figures[figure.split(".", 1)[1]]
                 result = "met" if judge(value, low, high) else "missed"

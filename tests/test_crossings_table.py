@@ -64,7 +64,8 @@ def make_runs(tmp_path, changes=None):
             folder = tmp_path / "runs" / bench / "spec" / bench / corner
             folder.mkdir(parents=True)
             text = "Note: run\n" + "".join(f"{name} = {value}\n" for name, value in values.items())
-            (folder / "run.log").write_text(text)
+            log = "command.log" if bench in crossings_table.COMMAND_BENCHES else "run.log"
+            (folder / log).write_text(text)
 
 
 def run(tmp_path):
@@ -115,6 +116,14 @@ def test_missing_run_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "no run.log" in result.stderr
+
+
+def test_missing_command_log_fails(tmp_path):
+    make_runs(tmp_path)
+    (tmp_path / "runs" / "psrr" / "spec" / "psrr" / "hot" / "command.log").unlink()
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "no command.log" in result.stderr
 
 
 def test_garbled_figure_fails(tmp_path):

@@ -89,13 +89,13 @@ leaves (worst residual 0.191 mV here, 0.086 mV on the leaves).
 | Routing, DRC and antenna violations of the hardened search logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
 | Closed-loop peaking of the calibration follower from vcm to out, reset phase, within what 45 deg of phase margin gives | at most 2.34 | 0.76646 | dB | ss_cold | 0.38598 | 0.76646 | met | extracted macro |
 
-The stretch row psrr is printed and gates nothing. Its bench still sets the mid-scale code, where
-the row is met, while the row now names the code that the power-up search finds; the trim-search
-bench is not built yet. After three recorded attempts (doc/failures.rst) it misses 60 dB at code
-40, which mismatch seeds reach (54.99 dB at ss_cold on the extracted leaves), and at three
-crossings, so both stay listed in signoff/pending with the other figures of the plan that are not
-met. The project's row follower_peaking reads the calibration follower's closed-loop peaking on
-the macro (doc/corners.rst, "The macro"). The faults check catches all three planted faults of
+The stretch row psrr is printed and gates nothing. Its bench (scripts/psrr_search.py) finds the
+code of the power-up search at each corner and reads the rejection there; it misses 60 dB at
+ss_cold (doc/corners.rst, after the table of the plan's figures). After three recorded attempts
+(doc/failures.rst) it misses 60 dB at code 40, which mismatch seeds reach (54.99 dB at ss_cold
+on the extracted leaves), and at three crossings, so both stay listed in signoff/pending with the
+other figures of the plan that are not met. The project's row follower_peaking reads the
+calibration follower's closed-loop peaking on the macro (doc/corners.rst, "The macro"). The faults check catches all three planted faults of
 the channel: sw_sense strapped to fb in the macro's wiring (caught by settling), sw_cal's gate
 lines swapped in the macro's wiring (caught by model_noise) and strobe one clock early (caught by
 logic_failures).
