@@ -19,18 +19,18 @@ XM3_3 n3_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=
 XM4_1 db g n4_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
 XM4_2 n4_1 g n4_2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
 XM4_3 n4_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
-XM8 da da vss vss sky130_fd_pr__nfet_01v8 w=52 l=20 nf=2 as=7.54 ad=3.77 ps=54.58 pd=26.29  $ longest bin, for flicker noise
-XM9 db da vss vss sky130_fd_pr__nfet_01v8 w=52 l=20 nf=2 as=7.54 ad=3.77 ps=54.58 pd=26.29
+XM8 da da vss vss sky130_fd_pr__nfet_01v8 w=39 l=20 nf=2 as=5.655 ad=2.8275 ps=41.58 pd=20.79  $ longest bin, for flicker noise
+XM9 db da vss vss sky130_fd_pr__nfet_01v8 w=39 l=20 nf=2 as=5.655 ad=2.8275 ps=41.58 pd=20.79
 
 * STACK BIAS
-* Three reference units through a replica of one pair half into two 11 um fingers of the stack, so the
-* stacks take 2.27 times 11.3 uA. MPc holds MPg's drain near the tail, so that MPg and M5 see the
+* Three reference units through a replica of one pair half into two 10 um fingers of the stack, so the
+* stacks take 2.5 times 11.3 uA. MPc holds MPg's drain near the tail, so that MPg and M5 see the
 * same drain voltage and their ratio holds at 1.62 V, where M5 is near the edge of saturation.
 XMPg tg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=3 as=2.32 ad=2.32 ps=18.28 pd=18.28
 XMPc g inp tg tail sky130_fd_pr__pfet_01v8_lvt w=200 l=2.5 nf=8 as=29 ad=29 ps=212.32 pd=212.32  $ eight pair fingers at the row ends, in the pair's well
-XMg_1 g g ng_1 vss sky130_fd_pr__nfet_01v8_lvt w=22 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
-XMg_2 ng_1 g ng_2 vss sky130_fd_pr__nfet_01v8_lvt w=22 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
-XMg_3 ng_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=22 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
+XMg_1 g g ng_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
+XMg_2 ng_1 g ng_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
+XMg_3 ng_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
 
 * SECOND STAGE
 * M6 must sink 80 uA at out = 0.23 V, so it runs near weak inversion. Its higher threshold
