@@ -27,7 +27,7 @@ XM9 db da vss vss sky130_fd_pr__nfet_01v8 w=39 l=20 nf=2 as=5.655 ad=2.8275 ps=4
 * stacks take 2.5 times 11.3 uA. MPc holds MPg's drain near the tail, so that MPg and M5 see the
 * same drain voltage and their ratio holds at 1.62 V, where M5 is near the edge of saturation.
 XMPg tg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=3 as=2.32 ad=2.32 ps=18.28 pd=18.28
-XMPc g inp tg tail sky130_fd_pr__pfet_01v8_lvt w=200 l=2.5 nf=8 as=29 ad=29 ps=212.32 pd=212.32  $ eight pair fingers at the row ends, in the pair's well
+XMPc g inp tg tg sky130_fd_pr__pfet_01v8_lvt w=200 l=2.5 nf=8 as=36.25 ad=29 ps=265.9 pd=212.32  $ the pair's finger, in its own well
 XMg_1 g g ng_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
 XMg_2 ng_1 g ng_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
 XMg_3 ng_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7

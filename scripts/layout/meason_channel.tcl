@@ -13,7 +13,7 @@ begin_cell meason_channel
 # The core sits at its own origin; everything else is placed around its pins.
 set west  -137.2
 set east   137.2
-set south   -6.5
+set south  -36.5
 set bias_y 156.2
 set north [expr {$bias_y + 48.0}]
 

@@ -9,6 +9,9 @@ set size {
     cc_side        23.5   cc_nx   1    cc_ny        3
     rz_l           20
     unit_l         14.3   switch_l 0.35
+    diode_finger_w 19.5   diode_l 20   diode_fingers 2
+    rep_finger_w   10     rep_fingers 2
+    mpc_finger_w   25     mpc_fingers 8   mpg_fingers 3
 }
 # Switch width for each bit (index 6 is the half unit)
 set switch_w {1 1 1 1 1 2 1}
@@ -123,7 +126,7 @@ foreach side $stacks k [lsearch -all $stacks *] {
     if {$k % 2} { set nodes [lreverse $nodes] }
     if {$k == 0} { lappend sdnets [lindex $nodes 0] [lindex $nodes 0] }
     foreach node [lrange $nodes 1 end] {
-        lappend gnets da
+        lappend gnets g
         lappend sdnets $node
     }
 }
@@ -137,7 +140,7 @@ proc loady {net} {
     set pitch [expr {($::load_finger_w - 1.6) / max(1, [llength $::load_nets] - 1)}]
     return [expr {$::load_y0 + 0.8 + $pitch * [lsearch $::load_nets $net]}]
 }
-set lr [mosrow $load_x0 $load_y0 $load_finger_w $load_l nfetlvt ndiff ndc $load_sdw $sdnets $gnets da none]
+set lr [mosrow $load_x0 $load_y0 $load_finger_w $load_l nfetlvt ndiff ndc $load_sdw $sdnets $gnets g none]
 foreach net $load_nets { bus $lr $net [loady $net] }
 set load_top [expr {$load_y0 + $load_finger_w}]
 
@@ -157,7 +160,11 @@ for {set k 0} {$k < $m7_fingers} {incr k} {
 set tail_width [expr {($tail_fingers + 1) * $src_sdw + $tail_fingers * $tail_l}]
 set src_x0 [expr {-$tail_width / 2.0}]
 set src_y0 [expr {$pair_well_y1 + 1.27 + 1.2}]
-set sr [mosrow $src_x0 $src_y0 $tail_finger_w $tail_l pfetlvt pdiff pdc $src_sdw $sdnets $gnets vbp none]
+# MPg's three fingers lead the row, on the same gate line as the tail
+set sdnets [concat {tg vdd tg} $sdnets]
+set gnets [concat {vbp vbp vbp} $gnets]
+set mpg_x0 [expr {$src_x0 - $mpg_fingers * ($src_sdw + $tail_l)}]
+set sr [mosrow $mpg_x0 $src_y0 $tail_finger_w $tail_l pfetlvt pdiff pdc $src_sdw $sdnets $gnets vbp none]
 set m7_x0 [expr {$src_x0 + $tail_width - $src_sdw}]
 
 # Pair well tap to the tail trunk
@@ -420,11 +427,76 @@ via3 $out_x $cc_bot_y
 via2 $da_x [loady da]
 via2 $db_x [loady db]
 via2 $vss_x [loady vss]
-stack12 $da_x [dict get $lr ytop]
+
+# DIODE PAIR, STACK REPLICA AND MPc
+# Three rows below the mirror, all starting at low_y0. Every vss strip drops on m1 to the
+# guard ring below, and g and tg rise on m3 trunks between the rows.
+set low_y0 -26.0
+set g_x -22.0
+set tg_x -16.25
+proc low_diode {row} {
+    # tie the outer drain strip to the gate strap
+    set x [lindex [dict get $row sdx] 0]
+    r m1 [expr {$x - 0.18}] [expr {[dict get $row yt] - 0.04}] [expr {$x + 0.5}] [expr {[dict get $row yt] + 0.9}]
+}
+proc low_vss {row y} {
+    foreach x [dict get $row sdx] net [dict get $row sdnets] {
+        if {$net eq "vss"} { vwire m1 $x $y [expr {[dict get $row yb] + 0.5}] 0.36 }
+    }
+}
+
+# M8 and M9 as ABBA, all gates on da
+set dr [mosrow -112.0 $low_y0 $diode_finger_w $diode_l nfet ndiff ndc 0.34 {da vss db vss da} {da da da da} da none]
+low_diode $dr
+bus $dr da -16.0
+hwire m2 [dict get $dr x0] $db_x -10.0 0.5
+foreach xc [dict get $dr sdx] net [dict get $dr sdnets] { if {$net eq "db"} { via1 $xc -10.0 } }
+via2 $da_x -16.0
+via2 $db_x -10.0
+
+# Replica stacks: two stacks of three sharing vss, inner nodes joined on m2
+set rr [mosrow -10.0 $low_y0 $rep_finger_w $load_l nfetlvt ndiff ndc 0.34 {g ng_1 ng_2 vss ng_2 ng_1 g} {g g g g g g} g none]
+low_diode $rr
+bus $rr ng_1 -23.0
+bus $rr ng_2 -21.0
+bus $rr g -18.0 [expr {$g_x - 0.25}]
+via2 $g_x -18.0
+
+# MPc in its own well on tg, gates on inp
+set mpc_sd {tg}
+set mpc_g {}
+for {set k 0} {$k < $mpc_fingers} {incr k} {
+    lappend mpc_g inp
+    lappend mpc_sd [expr {$k % 2 ? "tg" : "g"}]
+}
+set mr [mosrow 44.0 $low_y0 $mpc_finger_w $pair_l pfetlvt pdiff pdc 0.34 $mpc_sd $mpc_g inp none]
+set mpc_taps [list [expr {[dict get $mr x0] - 0.6}] [expr {[dict get $mr x1] + 0.6}]]
+r nwell [expr {[lindex $mpc_taps 0] - 0.6}] [expr {$low_y0 - 0.5}] [expr {[lindex $mpc_taps 1] + 0.6}] [expr {[dict get $mr yt] + 0.5}]
+foreach x $mpc_taps {
+    tap nsd nsc [expr {$x - 0.205}] $low_y0 [expr {$x + 0.205}] [dict get $mr yt]
+    via1 $x -25.0
+}
+bus $mr tg -25.0 [expr {$tg_x - 0.25}] [expr {[lindex $mpc_taps 1] + 0.2}]
+bus $mr g -3.0 [expr {$g_x - 0.25}]
+via2 $tg_x -25.0
+via2 $g_x -3.0
+stack12 $inp_x [dict get $mr ytop]
+
+# g to the mirror's gate strap, tg up to MPg
+vwire m3 $g_x -18.0 [dict get $lr ytop] 0.3
+stack12 $g_x [dict get $lr ytop]
+set tg_y [expr {$src_y0 + 0.3}]
+bus $sr tg $tg_y [expr {$tg_x - 0.25}] [expr {$src_x0 - 1.0}]
+via2 $tg_x $tg_y
+vwire m3 $tg_x -25.0 $tg_y 0.3
 
 # GUARD RING
+# The tap strip left below the mirror serves its row.
 set ring_x [expr {$load_width / 2.0 + 2.5}]
-set ring_y0 1.0
+tap psd psc [expr {-$ring_x - 0.41}] 0.59 [expr {$ring_x + 0.41}] 1.0
+set ring_y0 [expr {$low_y0 - 3.0}]
+low_vss $dr [expr {$ring_y0 - 0.205}]
+low_vss $rr [expr {$ring_y0 - 0.205}]
 set ring_y1 [expr {$top_y + 1.0}]
 guard_ring [expr {-$ring_x}] $ring_y0 $ring_x $ring_y1
 stack12 $vss_x [expr {$ring_y0 - 0.205}]
@@ -438,12 +510,12 @@ foreach gc [dict get $lr tiex] {
 # TRUNKS
 set row0 [lindex $pair_rowlist 0]
 set rowN [lindex $pair_rowlist end]
-vwire m3 $da_x [loady da] [swy da] 0.3
-vwire m3 $db_x [loady db] [swy db] 0.3
+vwire m3 $da_x -16.0 [swy da] 0.3
+vwire m3 $db_x -10.0 [swy db] 0.3
 vwire m3 $vss_x [expr {$ring_y0 - 0.205}] $m6_vss_y 0.3
 vwire m3 $out_x $cc_bot_y [expr {$src_y0 + 4.0}] 0.3
 vwire m3 $inn_x [dict get $row0 ytop] [dict get $rowN ytop] 0.3
-vwire m3 $inp_x [dict get $row0 ybot] [dict get $rowN ybot] 0.3
+vwire m3 $inp_x [dict get $mr ytop] [dict get $rowN ybot] 0.3
 vwire m3 $vbp_x [dict get $sr ytop] [expr {($yA0 + $yA1) / 2.0}] 0.3
 vwire m3 $vdd_x [expr {$src_y0 + 1.0}] [expr {$yA1 + 1.2}] 0.3
 
