@@ -4,10 +4,12 @@ Corners and mismatch
 The channel is signed off at five corners, each with vcm at half the supply. The whole analog
 channel is drawn as one macro (meason_channel), and every deck that instantiates it simulates the
 macro's flat extraction, capacitance only, with its own wiring between the leaves and the kit
-cells. The section "The macro" below comes from that extraction. The tables of the locked
-corners, the crossings and the mismatch runs further down come from commit b51fa05, before the
-macro was drawn, when the leaves were extracted one by one and the routes between them were
-estimated wire loads. They were not rerun on the macro, unless marked.
+cells. The section "The macro" and the trim-search table below come from that extraction, with
+the core redrawn for the centred trim, and doc/crossings_table.rst from ``make crossings`` on
+the same sources. The table of the locked corners and the mismatch notes further down come from
+commit b51fa05, before the macro was drawn and before the trim was centred, when the leaves were
+extracted one by one and the routes between them were estimated wire loads. They were not rerun,
+unless marked.
 
 The macro
 ---------
@@ -24,7 +26,8 @@ differently. It is the conservative reading.
 
 The figures come from ``signoff sim signoff/meason.toml peaking --corner
 tt,ss_cold,ss_hot,ff_hot,fs_hot`` and ``signoff sim bench/crossings.toml peaking --corner ...``
-on the extracted macro of commit a193b4c.
+on the extracted macro with the redrawn core (the centred trim), the crossings from ``make
+crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -36,83 +39,82 @@ on the extracted macro of commit a193b4c.
      - Equivalent margin (deg)
      - Step overshoot (%)
    * - tt
-     - 0.49
-     - 4.2
-     - 15.0
-     - 57.9
-     - 8.6
+     - 0.59
+     - 3.8
+     - 13.8
+     - 56.9
+     - 8.9
    * - ss_cold
-     - 0.77
-     - 3.5
-     - 9.8
-     - 55.4
-     - 11.5
-   * - ss_hot
-     - 0.51
-     - 3.3
-     - 12.4
-     - 57.6
-     - 8.0
-   * - ff_hot
-     - 0.48
-     - 5.6
-     - 27.6
-     - 57.9
-     - 10.6
-   * - fs_hot
-     - 0.39
+     - 0.94
      - 3.2
-     - 13.1
-     - 58.9
-     - 6.7
-   * - ff, 1.62 V, 70 C, low passives
-     - 0.60
-     - 5.6
-     - 25.3
-     - 56.8
-     - 12.6
-   * - ss, 0 C, low passives
-     - 1.49
-     - 6.3
-     - 18.8
-     - 50.2
-     - 20.9
-   * - ss, 70 C, low passives
-     - 0.93
-     - 6.3
-     - 25.5
+     - 9.1
      - 54.1
-     - 15.7
+     - 12.2
+   * - ss_hot
+     - 0.63
+     - 3.2
+     - 11.4
+     - 56.6
+     - 8.6
+   * - ff_hot
+     - 0.55
+     - 5.0
+     - 25.3
+     - 57.3
+     - 11.9
+   * - fs_hot
+     - 0.48
+     - 3.0
+     - 12.1
+     - 57.9
+     - 7.1
+   * - ff, 1.62 V, 70 C, low passives
+     - 0.68
+     - 5.3
+     - 23.7
+     - 56.1
+     - 14.0
+   * - ss, 0 C, low passives
+     - 1.74
+     - 6.0
+     - 18.0
+     - 48.6
+     - 23.1
+   * - ss, 70 C, low passives
+     - 1.08
+     - 6.0
+     - 23.8
+     - 53.1
+     - 17.8
    * - ff, 0 C, high passives
-     - 0.35
-     - 3.2
-     - 10.6
-     - 59.3
-     - 6.7
+     - 0.46
+     - 2.8
+     - 9.5
+     - 58.1
+     - 7.4
    * - ff, 70 C, high passives
-     - 0.32
-     - 3.2
-     - 13.5
-     - 59.6
-     - 5.8
+     - 0.41
+     - 2.8
+     - 12.0
+     - 58.6
+     - 6.4
    * - sf, 0 C, high passives
-     - 1.05
-     - 3.5
-     - 9.3
-     - 53.3
-     - 14.2
-   * - sf, 70 C, high passives
-     - 0.58
+     - 1.28
      - 3.3
-     - 11.7
-     - 57.0
      - 8.8
+     - 51.6
+     - 15.2
+   * - sf, 70 C, high passives
+     - 0.71
+     - 3.2
+     - 10.9
+     - 55.9
+     - 9.4
 
-- The worst point is ss at 0 C with low passives, where the Miller capacitor is smallest: 1.49
-  dB of peaking, the same as two poles with 50.2 deg, against the 2.35 dB of 45 deg.
-- On the separate extracted leaves with estimated wire loads (commit 2f2838b), the same bench
-  read 1.47 dB there and
-  0.76 dB at ss_cold, so the macro's wiring adds about 0.01 dB.
+- The worst point is ss at 0 C with low passives, where the Miller capacitor is smallest: 1.74
+  dB of peaking, the same as two poles with 48.6 deg, against the 2.35 dB of 45 deg. The loop
+  bench's broken-loop margin of the follower there is 59.9 deg. Before the trim was centred the
+  same point read 1.49 dB (50.2 deg). The cause of the rise was not isolated.
 - The loop bench still breaks the loop inside the core with a Tian probe, so its phase-margin
   row (run mode) and its follower figure join the extracted leaves in the deck, without the
   macro's wiring between them. The macro's run-mode loop is seen by the step bench (settling)
@@ -240,43 +242,56 @@ gives 65.4 to 85.8 dB. The unity-gain frequency is under the crossings' 10 MHz a
 the nulling resistor that the follower needs gives less lift near crossover (Design failures,
 "Unity-gain frequency under the crossings' target").
 
-The psrr row is now read at the trim-search code. The bench psrr (scripts/psrr_search.py) holds
+The psrr row is read at the trim-search code. The bench psrr (scripts/psrr_search.py) holds
 the channel in evaluate with the half unit on (bench/psrr_search.sp), bisects the code bit 5
 first on the sign of out - vcm at one operating point per trial, then runs the .ac of
-bench/psrr.sp in run mode at that code. The table below is from ``signoff sim
-signoff/meason.toml psrr --corner tt`` and ``--corner ss_cold,ss_hot,ff_hot,fs_hot -j 2`` on
-the commit that adds this bench (after 03d7006), simulated from the extracted macro. The chain
-codes are those of the plain chain runs in the table above; ``signoff sim signoff/meason.toml
-chain --corner tt`` on the same revision gives the same code at tt. Every search code equals its
-chain code. ss_cold misses the stretch row's 60 dB.
+bench/psrr.sp in run mode at that code. With the systematic offset removed in the circuit
+(Design failures, "Centred trim"), the nominal die calibrates within one step of code 32. The
+table below is from ``signoff sim signoff/meason.toml offset psrr chain --corner
+tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0`` on the redrawn core, with the untrimmed offset on
+the extracted leaves and the codes and psrr on the extracted macro. Every search code is within
+one step of its chain code. Before the change the same benches gave codes 34 to 41 and 59.35 to
+67.45 dB.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Untrimmed offset (mV)
      - Search code
      - Chain code
+     - Residual (mV)
      - Supply rejection at 1 kHz (dB)
    * - tt
-     - 36
-     - 36
-     - 66.96
+     - -0.010
+     - 32
+     - 32
+     - 0.010
+     - 87.16
    * - ss_cold
-     - 34
-     - 34
-     - 59.35
+     - 0.081
+     - 32
+     - 31
+     - 0.093
+     - 76.04
    * - ss_hot
-     - 37
-     - 37
-     - 61.80
+     - -0.015
+     - 32
+     - 32
+     - 0.016
+     - 83.21
    * - ff_hot
-     - 39
-     - 39
-     - 67.45
+     - -0.161
+     - 33
+     - 33
+     - 0.042
+     - 83.95
    * - fs_hot
-     - 41
-     - 41
-     - 60.60
+     - -0.069
+     - 32
+     - 32
+     - 0.070
+     - 85.22
 
 Crossings
 ---------

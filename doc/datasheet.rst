@@ -19,7 +19,7 @@ Features
   ground whatever the switch resistance.
 - Loop phase margin over 55° with a Randles electrode (Rs 5 kOhm, Rct 10 MOhm, Cdl 1 nF).
 - 1.62 to 1.98 V supply, 0 to 70 C, about 135 µA at 1.8 V.
-- Op-amp and trim DAC drawn as one core (273 × 137 µm) with a common-centroid input pair. The
+- Op-amp and trim DAC drawn as one core (273 × 167 µm) with a common-centroid input pair. The
   search logic is hardened in sky130_fd_sc_hd.
 
 Pins
@@ -146,6 +146,14 @@ another command is named.
    A 20 µA biphasic step into the Randles electrode at tt and at ss_cold, the corner with the
    slowest edge (step bench). The electrode moves away from vcm only during the 100 ns current
    edges.
+
+The middle edge at ss_cold, where the current reverses from +20 to -20 µA, is the slowest one
+(3.50 µs in the step bench on the extracted macro, against 0.86 and 0.82 µs for the other two).
+Its slow part is the electrode, not the loop. During the 100 ns reversal elec dips 90.5 mV from
+vcm before the loop catches up, and Cdl takes a little charge through Rs. Out is within 10.7 mV
+of its level 0.8 µs after the edge, and the rest decays with Rs·Cdl (5 µs): 6.3 mV at 3 µs,
+1.4 mV at 10 µs. The step figure above shows this tail on the ss_cold trace. A faster loop
+shrinks the dip, and with it the tail.
 
 .. figure:: trim_codes.png
 
@@ -293,7 +301,7 @@ Layout
 
 .. figure:: meason_channel_layout.png
 
-   meason_channel, the whole analog channel as one hard macro of 274.4 × 210.7 µm (0.0578 mm²),
+   meason_channel, the whole analog channel as one hard macro of 274.4 × 240.7 µm (0.0660 mm²),
    drawn by scripts/layout/meason_channel.tcl (``make layout``, which also writes the LEF
    abstract build/lef/meason_channel.lef, pictured by ``make layout-png``). The core sits in
    the middle with the switches, the feedback network and the comparator in the empty corners
@@ -358,7 +366,7 @@ width of the macro. The search logic's block goes north of the macro, next to th
 
 .. figure:: meason_core_layout.png
 
-   meason_core (op-amp and trim DAC), 273 × 137 µm, drawn by scripts/layout/meason_core.tcl
+   meason_core (op-amp and trim DAC), 273 × 167 µm, drawn by scripts/layout/meason_core.tcl
    (``make layout``, pictured by ``make layout-png``). The input pair is a common-centroid array
    of two rows, ABBA five times each and mirrored, with the mirror load on the pair's axis and
    the trim DAC units in two rows under shared gate bands. DRC (KLayout's deck and Magic's rules)

@@ -4,7 +4,8 @@ Design review findings
 The plan of the channel was reviewed before any circuit was drawn (findings A to J), again
 after the first cut and before the core was drawn (findings K to U), and once more with the
 core drawn and the plan for the model, logic and flow in hand (findings V to Z), and with the
-channel signed off and the plan for drawing it whole in hand (findings AA to AE). Each finding
+channel signed off and the plan for drawing it whole in hand (findings AA to AE), and with the
+macro drawn (finding AH). Each finding
 was fixed in
 the plan, or its fix is marked partial with the reason. The table keeps the failing case, its
 severity, the fix, and the run that covers it with its result.
@@ -25,6 +26,8 @@ severity, the fix, and the run that covers it with its result.
 - The macro's results in rows AB and AE come from the runs named there on the channel macro
   (commit a193b4c and later), whose flat extraction every deck that instantiates the channel
   simulates.
+- Row AH comes from the runs named there on the redrawn core and macro (the centred trim), with
+  the same extraction.
 
 .. list-table::
    :header-rows: 1
@@ -396,3 +399,22 @@ severity, the fix, and the run that covers it with its result.
        the row cells between taps) finds no error, LVS matches, the LEF check passes and the
        planted fb strap fault is caught by LVS, SIGNOFF PASS. Magic's own full DRC in the
        layout script (MEASON_DRC=1) reports 0 rules broken.
+   * - AH
+     - The second stage (nfet_01v8) does not match the lvt mirror in type, so da sat 0.05 to
+       0.22 V above db and the pair's output conductance turned that into -0.27 to -1.94 mV of
+       systematic offset. The nominal die calibrated to codes 34 to 41 and drifted -8.6 to
+       -10.9 uV/K. Matching M6 to the mirror costs the follower (about 10 pF on db) or the noise.
+     - medium
+     - The lvt stacks take a fixed share of the pair current from a replica bias on g (MPg, MPc
+       and two stack fingers), and an nfet_01v8 diode pair M8, M9 (39/20 um) carries and mirrors
+       the rest, so da sits at db's level at every corner. MPc holds the replica's drain near the
+       tail, so the share holds at 1.62 V. The attempts before it are in Design failures,
+       "Centred trim".
+     - ``signoff sim signoff/meason.toml offset opnoise loop step peaking psrr bias chain
+       --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0`` on the redrawn core and macro:
+       untrimmed offset -0.161 to +0.081 mV (extracted leaves), chain codes 31 to 33 with
+       residual at most 0.093 mV, psrr 76.04 to 87.16 dB at the codes the trim search finds
+       (32, 32, 32, 33, 32, extracted macro), op-amp noise at most 11.69 nV/rtHz, follower
+       peaking at most 0.94 dB, settling at most 3.50 us and supply current 147.9 uA at tt.
+       The crossings, the drift and the seeds are in doc/crossings_table.rst,
+       doc/yield_table.rst and doc/montecarlo_table.rst.

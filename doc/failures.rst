@@ -414,6 +414,50 @@ Abstract with whole nets as pins
    landed on any of them. The abstract is now written with -pinonly, so the pins are the m3 boxes
    on the edges and the two m4 straps, and the rest is obstruction.
 
+Centred trim
+------------
+
+The runs below were made on the op-amp's schematic with ``signoff sim ... offset --schematic``
+at the five corners and at the seven crossings of bench/crossings.toml, before anything was
+drawn. Before the change, the nominal untrimmed offset ran from -0.27 to -1.94 mV over those
+twelve points (-0.36 to -1.67 mV at the five corners), because da sat 0.05 to 0.22 V above db
+and the pair's output conductance turned that into a current of 6 to 11 mV a volt at the input.
+
+Wider mirror (attempt 1)
+   A mirror of 100 to 200 um a side instead of 50 lowers da toward db, and a wider M6 shifts db.
+   The spread over the twelve points fell only to 0.58 to 0.78 mV (mirror 100 um: -0.32 to
+   +0.45 mV), because the lvt stack in strong inversion and M6 near weak inversion drift apart
+   with temperature (4 to 5 uV/K left at the nominal corners). No pair of widths put every
+   point inside +-0.3 mV, and the wider stack would have raised the load's noise.
+
+Cascode on the pair's drains (attempt 2, not drawn)
+   Reading the operating points first, the tail stands only 0.23 V above da at fs_hot (tail
+   1.055 V, da 0.829 V) and 0.26 V at ff, 1.62 V, 70 C. A pair in weak inversion and a cascode
+   both need about 0.1 to 0.15 V, and the cascode's gate would need a bias that follows vcm and
+   the lvt stack at once. The idea was left at the analysis.
+
+Diode branch at the second stage's level (attempt 3, kept)
+   The lvt stacks now take a fixed share of the pair current from a replica bias on g, and an
+   nfet_01v8 diode pair (M8, M9) carries the rest and mirrors it, so da sits at db's level at
+   every corner. The first cut failed in four ways, each fixed in turn:
+
+   - With M8 and M9 one M6 finger each (6.5/1 um), the op-amp's noise read 63.8 nV/rtHz at
+     10 kHz (limit 12), almost all flicker of M8 and M9, and the follower's margin fell to
+     43.5 deg at 32 MHz, because the fast mirror no longer halves the pair's gm above a slow
+     mirror pole. At 39/20 um (the longest nfet_01v8 bin) both recover: 11.73 nV/rtHz and a
+     follower margin of 62 to 77 deg. 52/20 um gave 12.10 nV/rtHz at fs_hot and was dropped.
+   - With the replica fed straight from a reference unit, its drain sat at g while M5's sits at
+     the tail. At ss and sf cold the replica's share grew until M8 starved (untrimmed +10.0 mV at
+     sf, 0 C, high passives). MPc, a copy of one pair half with its gate on inp, now holds the
+     replica's drain near the tail, and all twelve points lie within -0.24 to -0.09 mV.
+   - With MPc at 50 um, MPg sat 0.16 V from the edge of saturation at ss_cold, so the stacks'
+     share followed vdd and psrr fell to 50.8 dB at code 32. MPc at 200 um, near the pair's own
+     density, gave 71.3 dB or more at the five corners on the schematic, and the drawn core
+     gives 76.0 dB or more on the extracted macro at the codes found.
+   - With M8 and M9 long, their gate sets da differently from M6's, so the replica's share was
+     set once more (two 10 um fingers, 2.5 times 11.3 uA). The drawn core reads -0.16 to
+     +0.08 mV at the five corners on the extracted leaves.
+
 Model
 -----
 

@@ -90,18 +90,20 @@ leaves (worst residual 0.191 mV here, 0.086 mV on the leaves).
 | Closed-loop peaking of the calibration follower from vcm to out, reset phase, within what 45 deg of phase margin gives | at most 2.34 | 0.76646 | dB | ss_cold | 0.38598 | 0.76646 | met | extracted macro |
 
 The stretch row psrr is printed and gates nothing. Its bench (scripts/psrr_search.py) finds the
-code of the power-up search at each corner and reads the rejection there; it misses 60 dB at
-ss_cold (doc/corners.rst, after the table of the plan's figures). After three recorded attempts
-(doc/failures.rst) it misses 60 dB at code 40, which mismatch seeds reach (54.99 dB at ss_cold
-on the extracted leaves), and at three crossings, so both stay listed in signoff/pending with the
-other figures of the plan that are not met. The project's row follower_peaking reads the
+code of the power-up search at each corner and reads the rejection there. The op-amp's load
+sets da at the second stage's gate level (doc/design_review.rst, row AH), so the trim search
+finds code 32 or 33 for the nominal die at every corner and crossing (the chain ends at 31 to 33
+at the corners). psrr reads 76.0 dB or more there at the corners and 69.4 dB or more at the
+crossings (doc/corners.rst and doc/crossings_table.rst).
+Codes 26 and 38, six steps either side, still give 61.4 dB or more at ss_cold and ss_hot
+(`signoff sim signoff/meason.toml psrr --corner ss_cold,ss_hot --at code=26,38`). The project's row follower_peaking reads the
 calibration follower's closed-loop peaking on the macro (doc/corners.rst, "The macro"). The faults check catches all three planted faults of
 the channel: sw_sense strapped to fb in the macro's wiring (caught by settling), sw_cal's gate
 lines swapped in the macro's wiring (caught by model_noise) and strobe one clock early (caught by
 logic_failures).
 
 `signoff run signoff/channel.toml` judges the macro alone (verdict SIGNOFF PASS): zero DRC errors
-in KLayout's deck and Magic's rules, an LVS match of the flat extraction (426 MOS, 9 MIM units, 21
+in KLayout's deck and Magic's rules, an LVS match of the flat extraction (447 MOS, 9 MIM units, 21
 resistor strips), the LEF check, the planted layout fault caught (the fb strap landing on
 sw_sense's electrode side), and the specification's noise row on the macro.
 
@@ -150,11 +152,11 @@ electrode sits within 0.5 mV of vcm on each plateau, with spikes at the 100 ns c
 
 ![meason_channel layout](doc/meason_channel_layout.png)
 
-meason_channel, the whole analog channel as one hard macro of 274.4 × 210.7 µm (0.0578 mm²,
-aspect 1.30), drawn by scripts/layout/meason_channel.tcl (`make layout`, which also writes its
+meason_channel, the whole analog channel as one hard macro of 274.4 × 240.7 µm (0.0660 mm²,
+aspect 1.14), drawn by scripts/layout/meason_channel.tcl (`make layout`, which also writes its
 LEF abstract) and pictured by `make layout-png`. The script reads the drawn leaves from their
 GDS, places them with the kit cells and the vcm decoupling, and joins them with straps. It
-extracts as 426 MOS, 9 MIM units and 21 resistor strips, and matches its schematic in LVS.
+extracts as 447 MOS, 9 MIM units and 21 resistor strips, and matches its schematic in LVS.
 
 - The core sits at the macro's origin. The left corner inside its guard ring is empty in the
   core's own layout, so sw_sense, sw_fol and sw_cal stand there with their inn straps on the
@@ -202,14 +204,17 @@ the channel's cmp back to its cmp. en reaches both blocks from the IP's pin.
 
 ![meason_core layout](doc/meason_core_layout.png)
 
-meason_core (op-amp and trim DAC), 273 × 137 µm, drawn by scripts/layout/meason_core.tcl in
-Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 239
+meason_core (op-amp and trim DAC), 273 × 167 µm, drawn by scripts/layout/meason_core.tcl in
+Magic (`make layout`, into build/gds/) and pictured by `make layout-png`. It extracts as 260
 MOS, three MIM units and one resistor.
 
 - The input pair (40 fingers of 25 µm a side) stands in two rows, each ABBA five times and
   mirrored in the other, with a dummy at each end whose gate is tied to vdd.
 - The mirror load (three L = 8 µm devices a side, in series) is one interdigitated row on the
-  pair's axis, with dummies whose gates are tied to vss.
+  pair's axis, with dummies whose gates are tied to vss. Its gates are on g.
+- Below it, three rows carry the parts that centre the trim: the diode pair M8 and M9 (ABBA,
+  L = 20 µm), the two replica stacks that set g, and MPc in its own well on tg. MPg's three
+  fingers lead the tail's row on vbp.
 - The trim DAC is two rows of 35 columns under shared gate bands on vbp, with bits 5 to 1
   centred between the rows and five dummy units. The map is in spice/meason_trimdac.spice.
 - The tail and output sources share a row on vbp. The second stage (six fingers), Rz and the
