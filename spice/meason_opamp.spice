@@ -9,8 +9,9 @@ XM2 db inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=2.5 nf=40 as=152.25 ad
 
 * MIRROR LOAD
 * The lvt stacks carry a fixed share of the pair current, set from g by the replica below, and
-* M8 and M9 carry the rest. M8 is an nfet_01v8 at about M6's density, so da sits at db's level
-* at every corner and the pair's output conductance sees no difference between its drains.
+* M8 and M9 carry and mirror the rest. M8 is an nfet_01v8 like M6, so da follows db's level
+* over corners and temperature and the pair's output conductance sees almost no difference
+* between its drains. The share and M8's size were set on the offset bench at the corners.
 * Three L = 8 devices in series per side, because nfet_01v8_lvt is binned only up to L = 8.
 * The long stack keeps the load's gm and flicker noise low.
 XM3_1 da g n3_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=8 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
@@ -33,9 +34,9 @@ XMg_2 ng_1 g ng_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 
 XMg_3 ng_2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=2 as=3.48 ad=3.48 ps=24.7 pd=24.7
 
 * SECOND STAGE
-* M6 must sink 80 uA at out = 0.23 V, so it runs near weak inversion. Its higher threshold
-* then puts its gate near the mirror's level, which an lvt device at this density cannot do.
-* Its gm sets the output pole under the 2 pF load, which the follower's margin needs.
+* M6 must sink 80 uA at out = 0.23 V, so it runs near weak inversion, and an lvt device at the
+* stacks' density could not. Its gm sets the output pole under the 2 pF load, which the
+* follower's margin needs.
 XM6 out db vss vss sky130_fd_pr__nfet_01v8 w=39 l=1 nf=6 as=8.84 ad=6.63 ps=28.72 pd=2.04  $ three times the first width, for the output pole
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=15 as=11.6 ad=11.6 ps=84.64 pd=84.64  $ 15 reference units, 57 uA
 

@@ -93,3 +93,50 @@ def test_bad_log_fails(tmp_path, sample, old, new, message):
     result = run(tmp_path, "--corners", "tt")
     assert result.returncode != 0
     assert message in result.stderr
+
+
+def psrr_runs(root, corner, seeds):
+    for index, (code, psrr) in enumerate(seeds, start=1):
+        folder = root / "spec" / "psrr" / f"{corner}_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"Trim code {code}, found by the search\ncode = {code}\npsrr_1k_db = {psrr}\n")
+        (folder / "header.spice").write_text(
+            f"* {corner} sample {20000 + index}\n.option seed={20000 + index} reltol=1e-4\n")
+
+
+def test_psrr_seeds(tmp_path):
+    offset_runs(tmp_path / "offset", "ss_cold", [0.1, 0.2], [-5, -5], [5, 5])
+    psrr_runs(tmp_path / "psrr", "ss_cold", [(31, 58.4), (35, 55.1), (29, 61.0)])
+    result = run(tmp_path / "offset", "--corners", "ss_cold", "--psrr", tmp_path / "psrr",
+                 "--psrr-corner", "ss_cold")
+    assert result.returncode == 0, result.stderr
+    assert "psrr --corner ss_cold --samples 3" in result.stdout.splitlines()[0]
+    assert table_cells(result.stdout, "2", occurrence=0) == ["2", "20002", "35", "55.10"]
+    assert table_cells(result.stdout, "Lowest") == ["Lowest", "20002", "35", "55.10"]
+
+
+@pytest.mark.parametrize("file, old, new, message", [
+    ("command.log", "psrr_1k_db = 55.1", "psrr_1k_db = 55.1.2", "not a number"),
+    ("command.log", "psrr_1k_db = 55.1", "", "no figure psrr_1k_db"),
+    ("command.log", "code = 35", "code = 35.5", "not a trim code"),
+    ("header.spice", ".option seed=20002", "* no seed", "expected one '.option seed=N' line"),
+])
+def test_bad_psrr_run_fails(tmp_path, file, old, new, message):
+    offset_runs(tmp_path / "offset", "ss_cold", [0.1, 0.2], [-5, -5], [5, 5])
+    psrr_runs(tmp_path / "psrr", "ss_cold", [(31, 58.4), (35, 55.1)])
+    path = tmp_path / "psrr" / "spec" / "psrr" / "ss_cold_sample_2" / file
+    path.write_text(path.read_text().replace(old, new))
+    result = run(tmp_path / "offset", "--corners", "ss_cold", "--psrr", tmp_path / "psrr",
+                 "--psrr-corner", "ss_cold")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_missing_psrr_seeds_fail(tmp_path):
+    offset_runs(tmp_path / "offset", "ss_cold", [0.1, 0.2], [-5, -5], [5, 5])
+    psrr_runs(tmp_path / "psrr", "tt", [(31, 58.4), (35, 55.1)])
+    result = run(tmp_path / "offset", "--corners", "ss_cold", "--psrr", tmp_path / "psrr",
+                 "--psrr-corner", "ss_cold")
+    assert result.returncode != 0
+    assert "no samples of ss_cold" in result.stderr
