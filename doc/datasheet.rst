@@ -18,7 +18,7 @@ Features
 - The electrode is sensed through a switch that carries no current, so it stays the virtual
   ground whatever the switch resistance.
 - Loop phase margin over 55° with a Randles electrode (Rs 5 kOhm, Rct 10 MOhm, Cdl 1 nF).
-- 1.62 to 1.98 V supply, 0 to 70 C, about 135 µA at 1.8 V.
+- 1.62 to 1.98 V supply, 0 to 70 C, about 148 µA at 1.8 V.
 - Op-amp and trim DAC drawn as one core (273 × 167 µm) with a common-centroid input pair. The
   search logic is hardened in sky130_fd_sc_hd.
 
