@@ -52,7 +52,7 @@ the op-amp waits as a follower.
 
 All four sign-offs (signoff/meason.toml, signoff/channel.toml, signoff/core.toml and
 signoff/leaves.toml) end SIGNOFF PASS. The tables are spec/table.md as `signoff run` wrote them
-in `.ci/run` on a clean clone of commit e7a45b2, with a netlist column added by
+in `.ci/run` on a clean clone of commit 9d6fee0, with a netlist column added by
 scripts/datasheet_table.py. The whole analog channel is drawn as one macro, and every bench that
 instantiates the channel (chain, noise, step, psrr, peaking, and the model's channel noise)
 simulates the macro's flat extraction, capacitance only, with every leaf, the kit-cell drivers
@@ -69,25 +69,25 @@ leaves (worst residual 0.191 mV here, 0.086 mV on the leaves).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.1911 | mV | ss_cold sample 5 | 0.0058 | 0.1911 | met on the schematic | extracted macro |
-| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | -0.64678 | mV | tt sample 1 | -1.944 | 0.26074 | measured (stretch) | extracted leaves |
-| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.71547 | nA rms | fs_hot | 0.65367 | 0.71547 | met | extracted macro |
-| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 10.89 | nV/rtHz | fs_hot | 9.1376 | 10.89 | met | extracted leaves |
-| Loop phase margin with the Randles electrode | at least 55 | 81.081 | deg | ff_hot | 81.081 | 92.717 | met | extracted leaves |
-| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.472 | us | ss_cold | 0.312 | 3.472 | met | extracted macro |
+| Residual input offset after power-up calibration, magnitude at 100 us, 10 mismatch seeds | at most 0.6 | 0.1323 | mV | ss_cold sample 9 | 0.0059 | 0.1323 | met on the schematic | extracted macro |
+| Input offset before trim (mid-scale code), reported, 10 mismatch seeds | no limit | -0.22792 | mV | tt sample 1 | -0.70385 | 0.54007 | measured (stretch) | extracted leaves |
+| Input-referred current noise, 10 Hz to 100 kHz, 10 kOhm load, feedback resistor included (.noise) | at most 1 | 0.72372 | nA rms | ss_hot | 0.67516 | 0.72372 | met | extracted macro |
+| Op-amp input voltage noise at 10 kHz (.noise) | at most 12 | 11.693 | nV/rtHz | ss_hot | 9.8804 | 11.693 | met | extracted leaves |
+| Loop phase margin with the Randles electrode | at least 55 | 79.325 | deg | ff_hot | 79.325 | 88.535 | met | extracted leaves |
+| 20 uA biphasic step into the Randles electrode, settling to 1%, slowest edge | at most 10 | 3.502 | us | ss_cold | 0.382 | 3.502 | met | extracted macro |
 | Supply ramp start to calibration done, 1 MHz clock, logic in d_cosim | at most 100 | 79.563 | us | fs_hot | 79.549 | 79.563 | met on the schematic | extracted macro |
-| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.473 | us | fs_hot | 10.588 | 13.473 | met | extracted leaves |
-| Supply current after calibration, zero input current | at most 160 | 137.01 | uA | tt | 137.01 | 137.01 | met on the schematic | extracted macro |
-| Supply rejection at 1 kHz, referred to the input, at the trim code that the power-up search finds | at least 60 | 61.45 | dB | ss_cold | 61.45 | 70.931 | met (stretch) | extracted macro |
+| Reference within 2% of its final current, from the start of a 10 us supply ramp | at most 25 | 13.476 | us | fs_hot | 10.59 | 13.476 | met | extracted leaves |
+| Supply current after calibration, zero input current | at most 160 | 147.88 | uA | tt | 147.88 | 147.88 | met on the schematic | extracted macro |
+| Supply rejection at 1 kHz, referred to the input, at the trim code that the power-up search finds | at least 60 | 76.042 | dB | ss_cold | 76.042 | 87.164 | met on the schematic (stretch) | extracted macro |
 | Transimpedance of the calibrated channel, +-20 uA biphasic pulse, mean of both phases | at least 24.25, at most 25.75 | 24.945 | kOhm | tt | 24.945 | 24.945 | met on the schematic | extracted macro |
-| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.916 | kOhm | ff_hot | 21.916 | 29.04 | met on the schematic | extracted macro |
-| Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 | 0.059584 | dB | ss_cold | 0.002643 | 0.059584 | met on the schematic | model |
+| Smaller transimpedance of the two phases of the +-20 uA pulse after power-up calibration | at least 20, at most 31 | 21.911 | kOhm | ff_hot | 21.911 | 29.044 | met on the schematic | extracted macro |
+| Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 | 0.14688 | dB | ss_cold | 0.030249 | 0.14688 | met on the schematic | model |
 | Self-checking RTL bench of the offset search | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
 | Worst setup, hold, recovery or removal slack of the hardened search logic, slow corner, 5% derate | at least 0 | 0.469 | ns | tt | 0.469 | 0.469 | met | routed |
 | Worst setup, hold, recovery or removal slack of the hardened search logic, fast corner, 5% derate | at least 0 | 0.215 | ns | tt | 0.215 | 0.215 | met | routed |
 | Routing, DRC and antenna violations of the hardened search logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
-| Closed-loop peaking of the calibration follower from vcm to out, reset phase, within what 45 deg of phase margin gives | at most 2.34 | 0.76646 | dB | ss_cold | 0.38598 | 0.76646 | met | extracted macro |
+| Closed-loop peaking of the calibration follower from vcm to out, reset phase, within what 45 deg of phase margin gives | at most 2.34 | 0.93776 | dB | ss_cold | 0.48227 | 0.93776 | met | extracted macro |
 
 The stretch row psrr is printed and gates nothing. Its bench (scripts/psrr_search.py) finds the
 code of the power-up search at each corner and reads the rejection there. The op-amp's load
@@ -96,7 +96,9 @@ finds code 32 or 33 for the nominal die at every corner and crossing (the chain 
 at the corners). psrr reads 76.0 dB or more there at the corners and 69.4 dB or more at the
 crossings (doc/corners.rst and doc/crossings_table.rst).
 Codes 26 and 38, six steps either side, still give 61.4 dB or more at ss_cold and ss_hot
-(`signoff sim signoff/meason.toml psrr --corner ss_cold,ss_hot --at code=26,38`). The project's row follower_peaking reads the
+(`signoff sim signoff/meason.toml psrr --corner ss_cold,ss_hot --at code=26,38`), and the 50
+chains of the CI run (ten seeds at four corners and the plain run at five) end between codes 29
+and 35. The project's row follower_peaking reads the
 calibration follower's closed-loop peaking on the macro (doc/corners.rst, "The macro"). The faults check catches all three planted faults of
 the channel: sw_sense strapped to fb in the macro's wiring (caught by settling), sw_cal's gate
 lines swapped in the macro's wiring (caught by model_noise) and strobe one clock early (caught by
@@ -337,11 +339,11 @@ Records outside CI:
 | `make plot` | the chain at tt | doc/chain_tt.png | |
 
 `.ci/run` builds everything, runs the tests and every sign-off of signoff/ from a clean clone,
-and prints its own CPU and wall time at the end. One run in a clean clone of commit e7a45b2 with
-CI=true, an empty HOME and shared/ beside it, on an 8-core machine, took 13.3 minutes of wall
-time (796 s) and 74.4 CPU-minutes (4,381 s user and 81 s system), with 194 tests passed. Most of
-it is `signoff run signoff/meason.toml`, whose spec checks took 472 s of wall time in that run
-and its faults check 81 s; the channel macro's whole sign-off took under a minute. CI was not
+and prints its own CPU and wall time at the end. One run in a clean clone of commit 9d6fee0 with
+CI=true, an empty HOME and shared/ beside it, on an 8-core machine, took 18.9 minutes of wall
+time (1,133 s) and 77.6 CPU-minutes (4,567 s user and 89 s system), with 366 tests passed. Three
+of the eight cores were busy with `make yield` during that run, so its wall time is long for
+the machine; the CPU time is the figure to compare. CI was not
 run on a machine with fewer cores; its CPU time alone puts a 2-core run at about 40 minutes.
 
 ## Files
