@@ -96,7 +96,7 @@ finds code 32 or 33 for the nominal die at every corner and crossing (the chain 
 at the corners). psrr reads 76.0 dB or more there at the corners and 69.4 dB or more at the
 crossings (doc/corners.rst and doc/crossings_table.rst).
 Codes 26 and 38, six steps either side, still give 61.4 dB or more at ss_cold and ss_hot
-(`signoff sim signoff/meason.toml psrr --corner ss_cold,ss_hot --at code=26,38`), and the 50
+(`signoff sim signoff/meason.toml psrr --corner ss_cold,ss_hot --at code=26,38`), and the 45
 chains of the CI run (ten seeds at four corners and the plain run at five) end between codes 29
 and 35. The project's row follower_peaking reads the
 calibration follower's closed-loop peaking on the macro (doc/corners.rst, "The macro"). The faults check catches all three planted faults of
