@@ -342,11 +342,10 @@ Drift after trim
 ----------------
 
 The code is set once at power-up, so the offset then follows the temperature at a fixed code.
-``signoff sim signoff/meason.toml offset --corner tt,ss_hot,ff_hot --samples 0 --at temp=0,27,70``
-gives the slope of the mid-scale offset from 0 to 70 C: -9.1 uV/K at tt, -8.6 uV/K at ss and
--10.9 uV/K at ff. From 27 to 70 C the mid-scale offset moves by 0.41 mV at tt, 0.37 mV at ss
-and 0.50 mV at ff, so a channel trimmed at 27 C and warmed to 70 C can reach about 0.62 mV with
-the worst residual of 0.13 mV (make montecarlo at ff_hot), over the 0.6 mV that the
-specification holds after calibration. A recalibration (en low, then high) trims it again.
-With the wells on vdd the slope was -7.1 to -7.8 uV/K. ``make yield``, which
-gives the drift at the trimmed code, was not rerun on this revision.
+With the systematic offset removed, ``make yield`` on the redrawn core (offset bench at 0 and
+70 C, 30 seeds a corner, extracted leaves) gives a drift at each seed's trimmed code of -1.40 to
+-1.95 uV/K on average at the five corners (doc/yield_table.rst), against -8.6 to -10.9 uV/K of
+the mid-scale offset before the change (``signoff sim signoff/meason.toml offset --corner
+tt,ss_hot,ff_hot --samples 0 --at temp=0,27,70`` on commit b51fa05). A channel trimmed at 27 C
+and warmed to 70 C therefore moves by about 0.08 mV. A recalibration (en low, then high) trims
+it again.
