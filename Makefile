@@ -198,6 +198,8 @@ curves: all
 	$(call curve_run,step,--corner tt$(comma)ss_cold)
 	$(PYTHON) scripts/plot_curves.py step doc/step.png \
 	  tt=$(call curve_file,step,tt,step_wave.txt) ss_cold=$(call curve_file,step,ss_cold,step_wave.txt)
+	$(PYTHON) scripts/plot_curves.py step_tail doc/step_tail.png \
+	  tt=$(call curve_file,step,tt,step_wave.txt) ss_cold=$(call curve_file,step,ss_cold,step_wave.txt)
 	$(call curve_run,overrange,--corner tt$(comma)ss_cold)
 	$(PYTHON) scripts/plot_curves.py overrange doc/overrange.png \
 	  tt=$(call curve_file,overrange,tt,overrange_wave.txt) \

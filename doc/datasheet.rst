@@ -152,8 +152,13 @@ The middle edge at ss_cold, where the current reverses from +20 to -20 µA, is t
 Its slow part is the electrode, not the loop. During the 100 ns reversal elec dips 90.5 mV from
 vcm before the loop catches up, and Cdl takes a little charge through Rs. Out is within 10.7 mV
 of its level 0.8 µs after the edge, and the rest decays with Rs·Cdl (5 µs): 6.3 mV at 3 µs,
-1.4 mV at 10 µs. The step figure above shows this tail on the ss_cold trace. A faster loop
-shrinks the dip, and with it the tail.
+1.4 mV at 10 µs. A faster loop shrinks the dip, and with it the tail.
+
+.. figure:: step_tail.png
+
+   out after the middle edge of the step above, less its level just before the next edge, at tt
+   and ss_cold (step bench on the extracted macro, ``make curves``). The ss_cold trace enters the
+   1% band at 3.50 µs and then follows Rs·Cdl.
 
 .. figure:: trim_codes.png
 

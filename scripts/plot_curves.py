@@ -59,6 +59,33 @@ def plot_step(curves, axes):
     elec.set_xlabel("time (us)")
 
 
+# Current reversal of the step bench and the next edge, in seconds
+MIDDLE_EDGE = 25e-6
+NEXT_EDGE = 45e-6
+
+
+def middle_tail(columns, path):
+    """Time after the middle edge (us) and out's distance from its level before the next edge (mV)."""
+    time = columns["time"]
+    if time[0] > MIDDLE_EDGE or time[-1] < NEXT_EDGE:
+        raise WrdataError(f"{path}: the waveform does not cover {MIDDLE_EDGE * 1e6:g} to {NEXT_EDGE * 1e6:g} us")
+    out = columns["v(out)"] - columns["v(vcm)"]
+    level = np.interp(NEXT_EDGE - 0.1e-6, time, out)
+    keep = (time >= MIDDLE_EDGE) & (time <= NEXT_EDGE - 0.1e-6)
+    return (time[keep] - MIDDLE_EDGE) * 1e6, (out[keep] - level) * 1e3
+
+
+def plot_step_tail(curves, axes):
+    (tail,) = axes
+    for label, path in curves:
+        columns = read_columns(path, ("time", "v(out)", "v(elec)", "v(vcm)"), "waveform", min_rows=10)
+        time, distance = middle_tail(columns, path)
+        tail.plot(time, distance, label=label)
+    tail.set_ylim(-5, 15)
+    tail.set_xlabel("time after the middle edge (us)")
+    tail.set_ylabel("out from its level (mV)")
+
+
 def plot_codes(curves, axes):
     (offset,) = axes
     for label, path in curves:
@@ -87,6 +114,7 @@ KINDS = {
     "loop": (plot_loop, 2),
     "step": (plot_step, 2),
     "overrange": (plot_step, 2),
+    "step_tail": (plot_step_tail, 1),
     "codes": (plot_codes, 1),
     "noise": (plot_noise, 1),
 }

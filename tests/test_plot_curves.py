@@ -33,7 +33,7 @@ def test_every_kind_plots(tmp_path):
     write_columns(tmp_path / "noise.txt", ["frequency", "in_transistor", "in_model"],
                   [frequency, 1e-12 + 0 * frequency, 1.1e-12 + 0 * frequency])
     write_codes(tmp_path / "codes.txt")
-    for kind, source in (("loop", "loop.txt"), ("step", "step.txt"), ("overrange", "step.txt"),
+    for kind, source in (("loop", "loop.txt"), ("step", "step.txt"), ("overrange", "step.txt"), ("step_tail", "step.txt"),
                          ("noise", "noise.txt"), ("codes", "codes.txt")):
         result = run(kind, tmp_path / f"{kind}.png", f"tt={tmp_path / source}")
         assert result.returncode == 0, result.stderr
@@ -65,3 +65,27 @@ def test_negative_density_fails(tmp_path):
 @pytest.mark.parametrize("arguments", [("hum", "out.png", "tt=a.txt"), ("loop", "out.png", "a.txt"), ("loop",)])
 def test_usage_errors(arguments):
     assert run(*arguments).returncode == 2
+
+
+def test_middle_tail_known_answer():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import plot_curves
+
+    time = np.linspace(0, 65e-6, 6501)
+    after = np.clip(time - 25e-6, 0, None)
+    out = np.where(time < 25e-6, 0.5, -0.5 + 0.010 * np.exp(-after / 5e-6))
+    out = np.where(time >= 45e-6, 0.0, out)
+    columns = {"time": time, "v(out)": 0.9 + out, "v(vcm)": 0.9 + 0 * time}
+    tail_time, distance = plot_curves.middle_tail(columns, "wave")
+    assert tail_time[0] == pytest.approx(0, abs=0.02)
+    assert np.interp(3.0, tail_time, distance) == pytest.approx(10 * np.exp(-0.6) - 10 * np.exp(-19.9 / 5), abs=0.05)
+    assert distance[-1] == pytest.approx(0, abs=1e-6)
+
+
+def test_short_waveform_fails_the_tail(tmp_path):
+    time = np.linspace(0, 40e-6, 40)
+    write_columns(tmp_path / "step.txt", ["time", "v(out)", "v(elec)", "v(vcm)", "@iin[current]"],
+                  [time, 0.9 + 0 * time, 0.9 + 0 * time, 0.9 + 0 * time, 0 * time])
+    result = run("step_tail", tmp_path / "tail.png", f"tt={tmp_path / 'step.txt'}")
+    assert result.returncode == 1
+    assert "does not cover" in result.stderr
