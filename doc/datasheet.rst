@@ -157,8 +157,8 @@ of its level 0.8 µs after the edge, and the rest decays with Rs·Cdl (5 µs): 6
 .. figure:: step_tail.png
 
    out after the middle edge of the step above, less its level just before the next edge, at tt
-   and ss_cold (step bench on the extracted macro, ``make curves``). The ss_cold trace enters the
-   1% band at 3.50 µs and then follows Rs·Cdl.
+   and ss_cold (step bench on the extracted macro, ``make curves``). The ss_cold trace reaches the
+   settling band at 3.50 µs (the settling row), on this tail.
 
 .. figure:: trim_codes.png
 
