@@ -147,15 +147,20 @@ crossings: all
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings > $(BUILD)/crossings/table.rst
 	cp $(BUILD)/crossings/table.rst doc/crossings_table.rst
 
-# Offset seeds at every corner, then chain seeds on another draw at the corner of the largest LSB
+# Offset seeds at every corner, then chain seeds on another draw at the corner of the largest LSB,
+# and the psrr bench's seeds at ss_cold, each at its own search's code
+PSRR_SEED_CORNER ?= ss_cold
+
 montecarlo: all
 	@mkdir -p $(BUILD)/montecarlo
 	@$(call recorded,$(CONFIG) offset --corner $(CORNERS) --samples $(OFFSET_SEEDS),$(BUILD)/montecarlo/offset)
 	@corner=$$($(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \
 	  --largest-lsb) || exit 1; \
 	$(call recorded,$(CONFIG) chain --corner $$corner --samples $(CHAIN_SEEDS) --seed $(CHAIN_DRAW),$(BUILD)/montecarlo/chain)
+	@$(call recorded,$(CONFIG) psrr --corner $(PSRR_SEED_CORNER) --samples $(CHAIN_SEEDS) --seed $(CHAIN_DRAW),$(BUILD)/montecarlo/psrr)
 	$(PYTHON) scripts/montecarlo_table.py $(BUILD)/montecarlo/offset --corners $(CORNERS) \
-	  --chain $(BUILD)/montecarlo/chain --seed $(CHAIN_DRAW) > $(BUILD)/montecarlo/table.rst
+	  --chain $(BUILD)/montecarlo/chain --seed $(CHAIN_DRAW) \
+	  --psrr $(BUILD)/montecarlo/psrr --psrr-corner $(PSRR_SEED_CORNER) > $(BUILD)/montecarlo/table.rst
 	cp $(BUILD)/montecarlo/table.rst doc/montecarlo_table.rst
 
 # Calibration yield on the model: mismatch seeds of the offset and comparator benches and the

@@ -323,28 +323,32 @@ Mismatch
 --------
 
 ``make montecarlo`` runs 100 fixed seeds of the offset bench at each corner, then 10 seeds of the
-chain on another draw (``--seed 2``) at the corner with the largest trim step, which is ff_hot.
-scripts/montecarlo_table.py writes the tables below. The untrimmed offset is at the mid-scale
+chain on another draw (``--seed 2``) at the corner with the largest trim step, which is ff_hot,
+and 10 seeds of the psrr bench at ss_cold. scripts/montecarlo_table.py writes the tables below,
+from the run on the redrawn core. The untrimmed offset is at the mid-scale
 code. Room up and room down are the further offset, in the worst seed, that the trim range could
 still take on each side.
 
 .. include:: montecarlo_table.rst
 
-- The untrimmed offset has a sigma of 0.31 to 0.34 mV and a systematic part from -1.72 mV
-  (fs_hot) to -0.35 mV (ss_cold) (plain runs of the offset bench). The trim range leaves at
-  least 3.12 mV on each side in the worst seed, about 9 sigma.
-- The ten chain seeds at ff_hot end between codes 38 and 40 with at most 0.125 mV of residual
+- The untrimmed offset has a sigma of 0.32 to 0.33 mV around a mean of -0.17 to +0.07 mV. The
+  trim range leaves at least 4.70 mV on each side in the worst seed, about 14 sigma.
+- The ten chain seeds at ff_hot end between codes 32 and 35 with at most 0.093 mV of residual
   offset, and none ends at code 0 or 63.
-- In ``signoff run signoff/meason.toml`` the chain's 40 seeds at four corners end between codes
-  31 and 43, which is why the supply rejection is also given at code 40.
+- The psrr bench's seeds at ss_cold find codes 30 to 33 and read 62.55 dB or more. The psrr
+  bench draws its seeds apart from the chain's, because the chain deck's input buffers take
+  the first draws, so the same seed number is not the same die in the two benches.
+- In the CI run's ``signoff run signoff/meason.toml`` the chain's 40 seeds at four corners end
+  between codes 29 and 35.
 
 Drift after trim
 ----------------
 
 The code is set once at power-up, so the offset then follows the temperature at a fixed code.
 With the systematic offset removed, ``make yield`` on the redrawn core (offset bench at 0 and
-70 C, 30 seeds a corner, extracted leaves) gives a drift at each seed's trimmed code of -1.40 to
--1.95 uV/K on average at the five corners (doc/yield_table.rst), against -8.6 to -10.9 uV/K of
+70 C, 30 seeds a corner, extracted leaves) gives a drift at the mid-scale code, where the nominal
+die now trims, of -1.40 to -1.95 uV/K on average at the five corners (doc/yield_table.rst),
+against -8.6 to -10.9 uV/K of
 the mid-scale offset before the change (``signoff sim signoff/meason.toml offset --corner
 tt,ss_hot,ff_hot --samples 0 --at temp=0,27,70`` on commit b51fa05). A channel trimmed at 27 C
 and warmed to 70 C therefore moves by about 0.08 mV. A recalibration (en low, then high) trims

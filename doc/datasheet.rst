@@ -121,18 +121,14 @@ in run mode when its noise is measured, so they hold between calibrations.
 Typical curves
 --------------
 
-The curves below were made by ``make curves`` on a revision before the bias, comparator,
-switches and feedback network were drawn, and were not rerun on this one; the table above is
-from this revision.
-
-Every curve below comes from a bench run on the extracted core, made by ``make curves`` unless
-another command is named.
+Every curve below was made on this revision from bench runs on the extracted layout, by
+``make curves`` unless another command is named.
 
 .. figure:: noise_density.png
 
    Input-referred current noise density with the 10 kOhm load, transistors (the channel's own
    .noise) and model, at tt and at ss_hot, the corner with the most integrated noise (model
-   bench). The model's flicker term is fitted over 10 Hz to 1 MHz, so it reads up to 1.8 dB low
+   bench). The model's flicker term is fitted over 10 Hz to 1 MHz, so it reads up to 1.0 dB low
    at 10 Hz.
 
 .. figure:: loop_gain.png
@@ -163,14 +159,16 @@ of its level 0.8 µs after the edge, and the rest decays with Rs·Cdl (5 µs): 6
 .. figure:: trim_codes.png
 
    Follower offset against trim code at tt, 1.8 V and 0, 27 and 70 C (codes bench). One code
-   moves the offset by about 0.18 mV. Code 0 gives -5.3, -5.7 and -6.4 mV and code 63 gives
-   +5.4 to +5.5 mV at the three temperatures.
+   moves the offset by about 0.18 mV. Code 0 gives -5.4, -5.8 and -6.2 mV and code 63 gives
+   +5.3, +5.6 and +5.9 mV at the three temperatures, and code 32 is the closest to zero at
+   each.
 
 .. figure:: yield_histogram.png
 
    Residual offset of 10⁵ power-ups a corner through the model's search (``make yield``), with
    parameters taken from 30 mismatch seeds of the offset, comparator and model benches at each
-   corner.
+   corner on the extracted layout. The 99.99% point is 0.18 to 0.21 mV, the largest residual
+   0.28 mV (ss_cold), and no power-up ends at code 0 or 63.
 
 Application notes
 -----------------
@@ -203,43 +201,43 @@ the input stops:
      - Electrode back within 0.6 mV (µs)
      - out back within 5 mV (µs)
    * - tt
-     - 0.034 to 1.731
-     - 203
-     - 0.42
-     - 20.5
+     - 0.012 to 1.731
+     - 244
+     - 0.76
+     - 20.9
    * - ss_cold
-     - 0.021 to 1.531
-     - 182
-     - 2.55
-     - 24.2
+     - 0.007 to 1.534
+     - 179
+     - 3.10
+     - 24.4
    * - ss_hot
-     - 0.037 to 1.556
-     - 207
-     - 1.28
-     - 24.1
+     - 0.012 to 1.558
+     - 192
+     - 1.90
+     - 24.3
    * - ff_hot
-     - 0.114 to 1.901
-     - 116
-     - 0.25
-     - 0.22
+     - 0.095 to 1.900
+     - 114
+     - 0.30
+     - 0.31
    * - fs_hot
-     - 0.047 to 1.550
-     - 214
-     - 0.51
-     - 23.5
+     - 0.017 to 1.549
+     - 197
+     - 0.88
+     - 23.6
 
 The figures come from ``signoff sim signoff/meason.toml overrange --corner
-tt,ss_cold,ss_hot,ff_hot,fs_hot`` with the extracted core. Times count from the end of the input,
-and 5 mV is 1% of the output that 20 µA gives.
+tt,ss_cold,ss_hot,ff_hot,fs_hot`` on this revision with the extracted macro. Times count from
+the end of the input, and 5 mV is 1% of the output that 20 µA gives.
 
 .. figure:: overrange.png
 
    The ±40 µA pulse at tt and ss_cold (``make curves``).
 
 - The electrode swings by about 0.2 V during the overload, which the stimulator must tolerate.
-- Once the input stops, the loop takes the electrode back within 0.6 mV of vcm in 0.4 to
-  2.6 µs. The charge left on Cdl then flows out through Rs into Rf with a time constant near
-  Rs·Cdl (5 µs), so out reads a decaying current for 20 to 24 µs wherever it clipped. Figures
+- Once the input stops, the loop takes the electrode back within 0.6 mV of vcm in 0.3 to
+  3.1 µs. The charge left on Cdl then flows out through Rs into Rf with a time constant near
+  Rs·Cdl (5 µs), so out reads a decaying current for 21 to 24 µs wherever it clipped. Figures
   read from out in that time are not valid.
 - At ff_hot the feedback resistor is low and the supply high, so ±40 µA nearly fits in the
   output swing and the channel barely clips.
@@ -248,16 +246,16 @@ Drift after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The trim code is set once at power-up, so the offset then follows the temperature at a fixed
-code. Plain runs of the offset bench at 0, 27 and 70 C (doc/corners.rst, "Drift after trim")
-give -8.6 to -10.9 µV/K for the mid-scale offset with the pair's wells on the tail, so a channel
-trimmed at 27 C moves by up to 0.50 mV at 70 C (ff). The last ``make yield``, run before the
-wells moved to the tail and not rerun since, gave -7.1 to -7.9 µV/K, mostly systematic (about
-0.2 to 0.3 µV/K of sigma); in its Monte Carlo every power-up stayed within 0.6 mV after a change
-of 35 K, and a change of 70 K left 85 to 96% of power-ups inside the limit (doc/model.rst). With
-the steeper slope a change of 35 K moves the offset by up to 0.38 mV.
+code. In ``make yield`` on this revision (offset bench at 0 and 70 C, 30 seeds a corner,
+extracted leaves) the mid-scale offset drifts by -1.40 to -1.95 µV/K on average at the five
+corners, with a sigma of 0.12 to 0.25 µV/K between seeds. The trim current has a slope of its
+own (the LSB grows by 0.12 to 0.21 %/K), so a code away from mid-scale adds a little. In the
+model's 10⁵ power-ups a corner, every power-up stays within 0.6 mV after a change of 70 K, with
+0.38 mV at the 99.99% point (doc/model.rst).
 
-The channel should therefore be calibrated again when the die temperature has moved by more
-than about 30 K since the last calibration. A pulse of en low for at least one clock does this.
+On the model, a recalibration is therefore not needed to hold 0.6 mV over 0 to 70 C. It still
+brings the residual back to that of a fresh power-up, and a pulse of en low for at least one
+clock starts it.
 ready and run fall at once, every switch opens so the electrode is isolated, and the bias stops.
 When en returns the bias restarts and the whole search runs again, and ready rises 68 clocks
 after en (logic bench), 68 µs at the 1 MHz clock. Calibration should be placed between
@@ -273,8 +271,8 @@ with process and temperature. A charge read back from out as
 ∫(vcm − out)·dt / Zt is off by the same share when the nominal 25 kOhm is used.
 
 - Charge balance, the ratio of the two phases of one pulse, does not depend on Zt, since both
-  phases see the same resistor. In the chain at tt (plain run) both phases of the ±20 µA pulse
-  read 24.938 kOhm.
+  phases see the same resistor. In the chain at tt (plain run of ``make plot``, extracted
+  macro) the two phases of the ±20 µA pulse read 24.944 and 24.946 kOhm.
 - An absolute charge needs Zt at the operating temperature. It can be found once at start-up
   with a known test current into elec, or by comparing against another res_high_po resistor on
   the same die.
@@ -285,21 +283,14 @@ Design targets not met
 These figures of the design plan are not met. No row of the specification depends on them, and
 each stays listed in signoff/pending.
 
-- Supply rejection at 1 kHz (a stretch row, 60 dB) is 61.5 to 70.9 dB at the mid-scale code,
-  but 55.0 dB at ss_cold and 60.2 dB at ss_hot at code 40, which mismatch seeds reach, and 56.9
-  to 59.5 dB at three of the seven crossings. The pair's wells sit on the tail; what remains is
-  the supply reaching every DAC unit through the bias reference. Three attempts are recorded in
-  doc/failures.rst.
-- The second stage is nfet_01v8 while the mirror is nfet_01v8_lvt. A second stage matched to the
-  mirror cannot sink 80 µA at out = 0.23 V at 1.62 V. The systematic offset therefore moves from
-  about -1.7 to -0.35 mV over the corners, which the trim removes, and drifts at -8.6 to
-  -10.9 µV/K at the mid-scale code (doc/corners.rst).
-- The trim step is 0.2024 mV at ff_hot (up to 0.2066 mV over 100 seeds), and 0.2071 and
-  0.2003 mV at two crossings (ff at 1.62 V and 70 C, and ss at 70 C, both with low passives),
-  against the 0.2 mV design target. This adds under 4 µV to the residual offset.
-- The op-amp's open-loop unity-gain frequency with 2 pF is 8.96 MHz at ss_cold and 7.98 MHz at
-  sf, 0 C with high passives, under the 10 MHz target of the crossings (12.7 MHz at ss_hot,
-  where the plan sets it). The slowest settling edge stays at 3.8 µs or less.
+- The trim step is 0.2026 mV at ff_hot (``make yield``) and up to 0.2078 mV over 100 seeds
+  there (``make montecarlo``), and 0.2062 and 0.2006 mV at two crossings (ff at 1.62 V and 70 C,
+  and ss at 70 C, both with low passives, ``make crossings``), against the 0.2 mV design target.
+  This adds under 4 µV to the residual offset.
+- The op-amp's open-loop unity-gain frequency with 2 pF is 7.76 MHz at ss_cold (opnoise bench,
+  extracted leaves) and 6.95 and 9.80 MHz at sf and ff, 0 C with high passives (``make
+  crossings``), under the 10 MHz target of the crossings (10.70 MHz at ss_hot, where the plan
+  sets it). The slowest settling edge stays at 3.8 µs or less.
 
 Layout
 ------

@@ -274,13 +274,12 @@ between calibrate and run, and the comparator's own noise, are not in the model.
 .. image:: yield_histogram.png
 
 No power-up of the 10⁵ at any corner ends above 0.6 mV, and none ends at code 0 or 63. The
-99.99% point of the residual is 0.135 to 0.191 mV, set by half an LSB and the step error at the
-major carry. The comparator's offset of about 5.7 mV sigma, divided by an integrator gain of 332
-to 818, moves the trip point by less than 20 uV. At a fixed code the offset drifts by -7.1 to
--7.9 uV/K, so a change of 35 K keeps every power-up inside 0.6 mV (0.456 mV at the 99.99%
-point), while a change of 70 K, the whole temperature range, leaves 85 to 96% of them inside it.
-The table above is from one run of ``make yield`` with YIELD_JOBS = 6, which took 19.8 minutes
-and 116 CPU-minutes (6,799 s user and 144 s system, /usr/bin/time) on an 8-core machine, most
-of it in the 150 comparator runs. That run was made before the pair's wells moved to the tail and before
-the bias, comparator, switches and feedback network were drawn, and it was not rerun on this
-revision, whose mid-scale offset drifts at -8.6 to -10.9 uV/K (doc/corners.rst).
+99.99% point of the residual is 0.177 to 0.209 mV, set by half an LSB and the step error at the
+major carry. The comparator's offset of about 8.1 mV sigma, divided by an integrator gain of 336
+to 783, moves the trip point by less than 25 uV. At the mid-scale code, where the nominal die now
+trims, the offset drifts by -1.40 to -1.95 uV/K, so a change of 70 K, the whole temperature
+range, keeps every power-up inside 0.6 mV (0.321 to 0.384 mV at the 99.99% point). The table
+above is from one run of ``make yield`` on the redrawn core with YIELD_JOBS = 3, which took 49.7
+minutes and 147 CPU-minutes on an 8-core machine, most of it in the 150 comparator runs. The
+yield script takes the drift at mid-scale and does not add the slope of each power-up's own
+trim current, so the drift of a die trimmed far from mid-scale is not in this table.

@@ -96,13 +96,13 @@ def test_bad_log_fails(tmp_path, sample, old, new, message):
 
 
 def psrr_runs(root, corner, seeds):
-    for index, (code, psrr) in enumerate(seeds, start=1):
-        folder = root / "spec" / "psrr" / f"{corner}_sample_{index}"
+    for seed, (code, psrr) in enumerate(seeds, start=20001):
+        folder = root / "spec" / "psrr" / f"{corner}_sample_{seed}"
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(
             f"Trim code {code}, found by the search\ncode = {code}\npsrr_1k_db = {psrr}\n")
         (folder / "header.spice").write_text(
-            f"* {corner} sample {20000 + index}\n.option seed={20000 + index} reltol=1e-4\n")
+            f"* {corner} sample {seed}\n.option seed={seed} reltol=1e-4\n")
 
 
 def test_psrr_seeds(tmp_path):
@@ -112,8 +112,9 @@ def test_psrr_seeds(tmp_path):
                  "--psrr-corner", "ss_cold")
     assert result.returncode == 0, result.stderr
     assert "psrr --corner ss_cold --samples 3" in result.stdout.splitlines()[0]
-    assert table_cells(result.stdout, "2", occurrence=0) == ["2", "20002", "35", "55.10"]
-    assert table_cells(result.stdout, "Lowest") == ["Lowest", "20002", "35", "55.10"]
+    assert table_cells(result.stdout, "20001") == ["20001", "31", "58.40"]
+    assert table_cells(result.stdout, "20002") == ["20002", "35", "55.10"]
+    assert table_cells(result.stdout, "Lowest (seed 20002)") == ["Lowest (seed 20002)", "35", "55.10"]
 
 
 @pytest.mark.parametrize("file, old, new, message", [
@@ -125,7 +126,7 @@ def test_psrr_seeds(tmp_path):
 def test_bad_psrr_run_fails(tmp_path, file, old, new, message):
     offset_runs(tmp_path / "offset", "ss_cold", [0.1, 0.2], [-5, -5], [5, 5])
     psrr_runs(tmp_path / "psrr", "ss_cold", [(31, 58.4), (35, 55.1)])
-    path = tmp_path / "psrr" / "spec" / "psrr" / "ss_cold_sample_2" / file
+    path = tmp_path / "psrr" / "spec" / "psrr" / "ss_cold_sample_20002" / file
     path.write_text(path.read_text().replace(old, new))
     result = run(tmp_path / "offset", "--corners", "ss_cold", "--psrr", tmp_path / "psrr",
                  "--psrr-corner", "ss_cold")
@@ -140,3 +141,27 @@ def test_missing_psrr_seeds_fail(tmp_path):
                  "--psrr-corner", "ss_cold")
     assert result.returncode != 0
     assert "no samples of ss_cold" in result.stderr
+
+
+def chain_runs(root, corner, seeds):
+    for seed in seeds:
+        write_sample(root / "spec" / "chain" / f"{corner}_sample_{seed}",
+                     {"offset_mv": 0.05, "code": 33, "t_ready_us": 79.55, "sat": 0})
+        (root / "spec" / "chain" / f"{corner}_sample_{seed}" / "run.sp").write_text(
+            f"* chain at {corner}\n.option seed={seed} reltol=1e-4\n.end\n")
+
+
+@pytest.mark.parametrize("chain_seeds, message", [((20001, 20002), ""),
+                                                  ((20001, 20003), "not the chain's")])
+def test_psrr_seeds_against_chain_draw(tmp_path, chain_seeds, message):
+    offset_runs(tmp_path / "offset", "ff_hot", [0.1, 0.2], [-5, -5], [5, 5])
+    chain_runs(tmp_path / "chain", "ff_hot", chain_seeds)
+    psrr_runs(tmp_path / "psrr", "ss_cold", [(31, 58.4), (35, 55.1)])
+    result = run(tmp_path / "offset", "--corners", "ff_hot", "--chain", tmp_path / "chain",
+                 "--seed", "2", "--psrr", tmp_path / "psrr", "--psrr-corner", "ss_cold")
+    if message:
+        assert result.returncode != 0
+        assert message in result.stderr
+    else:
+        assert result.returncode == 0, result.stderr
+        assert result.stdout.splitlines()[0].endswith("--samples 2 --seed 2.")

@@ -333,10 +333,10 @@ Records outside CI:
 | target | what it runs | result | last run, 8-core machine |
 |---|---|---|---|
 | `make crossings` | each block's shortest bench at seven crossings | doc/crossings_table.rst | 2.6 min, 10.9 CPU-min (JOBS=8) |
-| `make montecarlo` | 100 offset seeds at each corner, 10 chain seeds on another draw | doc/montecarlo_table.rst | 4.3 min, 27.8 CPU-min (JOBS=8) |
-| `make yield` | 30 seeds of the model, offset and comparator benches at each corner, then 10⁵ power-ups a corner through the model | doc/yield_table.rst, doc/yield_histogram.png | 19.8 min, 116 CPU-min (YIELD_JOBS=6), on the core before the leaves were drawn; not rerun since |
-| `make curves` | the benches behind the datasheet's curves | doc/*.png | |
-| `make plot` | the chain at tt | doc/chain_tt.png | |
+| `make montecarlo` | 100 offset seeds at each corner, 10 chain seeds on another draw, 10 psrr seeds at ss_cold | doc/montecarlo_table.rst | 9.5 min, 26.9 CPU-min (JOBS=3, 8-core machine; before its psrr step was added) |
+| `make yield` | 30 seeds of the model, offset and comparator benches at each corner, then 10⁵ power-ups a corner through the model | doc/yield_table.rst, doc/yield_histogram.png | 49.7 min, 147 CPU-min (YIELD_JOBS=3, 8-core machine) |
+| `make curves` | the benches behind the datasheet's curves | doc/*.png | 2.0 min, 3.8 CPU-min (JOBS=3, 8-core machine) |
+| `make plot` | the chain at tt | doc/chain_tt.png | 1.1 min, 1.1 CPU-min |
 
 `.ci/run` builds everything, runs the tests and every sign-off of signoff/ from a clean clone,
 and prints its own CPU and wall time at the end. One run in a clean clone of commit 9d6fee0 with
