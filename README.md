@@ -339,11 +339,11 @@ Records outside CI:
 | `make plot` | the chain at tt | doc/chain_tt.png | 1.1 min, 1.1 CPU-min |
 
 `.ci/run` builds everything, runs the tests and every sign-off of signoff/ from a clean clone,
-and prints its own CPU and wall time at the end. One run in a clean clone of commit 9d6fee0 with
-CI=true, an empty HOME and shared/ beside it, on an 8-core machine, took 18.9 minutes of wall
-time (1,133 s) and 77.6 CPU-minutes (4,567 s user and 89 s system), with 366 tests passed. Three
-of the eight cores were busy with `make yield` during that run, so its wall time is long for
-the machine; the CPU time is the figure to compare. CI was not
+and prints its own CPU and wall time at the end. One run in a clean clone of commit 7e76104 with
+CI=true, an empty HOME and shared/ beside it, on an 8-core machine, took 13.3 minutes of wall
+time (796 s) and 72.2 CPU-minutes (4,241 s user and 91 s system), with 370 tests passed and all
+four sign-offs SIGNOFF PASS. Its spec values equal those of the run on 9d6fee0 behind the tables
+above. CI was not
 run on a machine with fewer cores; its CPU time alone puts a 2-core run at about 40 minutes.
 
 ## Files
