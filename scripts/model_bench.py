@@ -82,23 +82,21 @@ def compose(deck, header, netlist, root=ROOT):
     return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
 
 
-def check_log(path):
+def check_log(path, error_line=ERROR_LINE):
     if not os.path.isfile(path):
         raise BenchError(f"no log {path}")
     with open(path, errors="replace") as handle:
         for number, line in enumerate(handle, start=1):
-            if ERROR_LINE.search(line):
+            if error_line.search(line):
                 raise BenchError(f"{path}:{number}: {line.strip()}")
 
 
-def run_deck(name, folder, header, netlist):
-    for output in OUTPUTS[name]:
-        if os.path.exists(os.path.join(folder, output)):
-            os.remove(os.path.join(folder, output))
-    deck = os.path.join(folder, f"model_{name}.sp")
+def run_ngspice(deck_text, name, folder, error_line=ERROR_LINE):
+    """Write the deck as NAME.sp in folder, run it there, and check its log NAME.log."""
+    deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(compose(os.path.join(ROOT, "bench", "model", f"{name}.sp"), header, netlist))
-    log = os.path.join(folder, f"model_{name}.log")
+        handle.write(deck_text)
+    log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
         try:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
@@ -107,7 +105,21 @@ def run_deck(name, folder, header, netlist):
             raise BenchError(f"ngspice on {name} ran past {TIMEOUT} s") from None
     if result.returncode != 0:
         raise BenchError(f"ngspice on {name} exited with {result.returncode}, see {log}")
-    check_log(log)
+    check_log(log, error_line)
+    return log
+
+
+def write_spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICEINIT) + "\n")
+
+
+def run_deck(name, folder, header, netlist):
+    for output in OUTPUTS[name]:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
+    deck = compose(os.path.join(ROOT, "bench", "model", f"{name}.sp"), header, netlist)
+    log = run_ngspice(deck, f"model_{name}", folder)
     missing = [output for output in OUTPUTS[name] if not os.path.isfile(os.path.join(folder, output))]
     if missing:
         raise BenchError(f"ngspice on {name} wrote no {', '.join(missing)}, see {log}")
@@ -268,8 +280,7 @@ def main():
         return 1
 
     try:
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("\n".join(SPICEINIT) + "\n")
+        write_spiceinit(folder)
         for name in DECKS:
             run_deck(name, folder, header, netlist)
 

@@ -19,13 +19,13 @@ call makes it exit non-zero. A run with --at code=N (SIGNOFF_CODE) skips the sea
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+import model_bench  # noqa: E402
 from model_bench import BenchError, compose  # noqa: E402
 from wrdata import WrdataError, read_columns  # noqa: E402
 
@@ -35,9 +35,6 @@ SEARCH_OUTPUT = "psrr_search_op.txt"   # written by bench/psrr_search.sp
 
 BITS = 6
 TOP_CODE = 2 ** BITS - 1
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa")
-TIMEOUT = 600              # s, a deck
 DECISION_MARGIN = 1e-3     # V: out closer than this to vcm leaves the bit undecided
 LOGIC_LEVEL = 0.2          # of vdd: a logic net within this of its rail is at that level
 PSRR_AGREEMENT = 0.01      # dB, printed psrr against the one recomputed from the two gains
@@ -153,30 +150,11 @@ def set_code(text, code):
 
 
 def check_log(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"no log {path}")
-    with open(path, errors="replace") as handle:
-        for number, line in enumerate(handle, start=1):
-            if ERROR_LINE.search(line):
-                raise BenchError(f"{path}:{number}: {line.strip()}")
+    model_bench.check_log(path, ERROR_LINE)
 
 
 def run_ngspice(deck_text, name, folder):
-    """Write the deck as NAME.sp in folder, run it there, and check its log NAME.log."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(deck_text)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice on {name} ran past {TIMEOUT} s") from None
-    if result.returncode != 0:
-        raise BenchError(f"ngspice on {name} exited with {result.returncode}, see {log}")
-    check_log(log)
-    return log
+    return model_bench.run_ngspice(deck_text, name, folder, ERROR_LINE)
 
 
 def search_decider(folder, header, netlist):
@@ -265,8 +243,7 @@ def main():
         return 1
 
     try:
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("\n".join(SPICEINIT) + "\n")
+        model_bench.write_spiceinit(folder)
         code = fixed_code(os.environ)
         if code is None:
             decide = Cached(search_decider(folder, header, netlist))
