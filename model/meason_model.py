@@ -288,3 +288,44 @@ def evaluate_noise(en_white, flicker_corner, evaluate_time, search_time):
     weight = np.sinc(frequency * evaluate_time) ** 2
     flicker = en_white ** 2 * flicker_corner * np.trapezoid(weight / frequency, frequency)
     return math.sqrt(white + flicker)
+
+
+# CHARGE BALANCE
+
+def q_lsb(q_ref, input_resistance, zt):
+    """Electrode charge of one count, C: a packet q_ref balances q_ref·Rin/Zt at the electrode.
+
+    input_resistance is Ri with what else carries the integrator's input current in series
+    (sw_ri, and Rv of the local reference)."""
+    return q_ref * input_resistance / zt
+
+
+def input_offset_current(channel_residual, integrator_residual, zt):
+    """Current that a zero-input frame reads, A.
+
+    out sits channel_residual above vcm and xi sits integrator_residual above vr, so Ri carries
+    (Vr1 - Vr2)/Ri into xi. A current into the electrode lowers out, so the count reads that
+    as -(Vr1 - Vr2)/Zt at the electrode."""
+    return -(channel_residual - integrator_residual) / zt
+
+
+def frame_count(charge, frame_time, q_lsb_value, zt, channel_residual=0.0, integrator_residual=0.0):
+    """Count of a frame before its last step, real valued.
+
+    The count is the frame's electrode charge plus the offset current over the frame, in units
+    of q_lsb. The frame's count differs from it by what is left on Ci at the end, under one
+    count when the loop keeps yo in range."""
+    offset = input_offset_current(channel_residual, integrator_residual, zt)
+    return (charge + offset * frame_time) / q_lsb_value
+
+
+def zero_input_charge(channel_residual, integrator_residual, frame_time, zt):
+    """Electrode charge that a frame with no input reads through the count equation, C."""
+    return input_offset_current(channel_residual, integrator_residual, zt) * frame_time
+
+
+def balance(net_count, first_count):
+    """Net count of a biphasic pulse over the count of its first phase."""
+    if first_count == 0:
+        raise ModelError("the first phase has no count")
+    return net_count / first_count

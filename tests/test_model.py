@@ -289,3 +289,37 @@ def test_missing_loop_parameter_fails():
     with pytest.raises(model.ModelError, match="missing parameter gbw"):
         model.LoopParameters.from_figures(dict(dc_gain=1e3, feedback_resistance=25e3,
                                                feedback_capacitance=2e-12))
+
+
+# CHARGE BALANCE
+
+def test_q_lsb_worked_by_hand():
+    # 1.5 pC packets through 250 kOhm against 25 kOhm count 15 pC at the electrode.
+    assert model.q_lsb(1.5e-12, 250e3, 25e3) == pytest.approx(15e-12)
+
+
+def test_offsets_read_as_their_difference_over_zt():
+    # 0.1 mV on out and 0.02 mV on xi leave 80 uV across Ri: 3.2 nA, read as charge out of
+    # the electrode, 3.2 pC in 1 ms.
+    assert model.zero_input_charge(0.1e-3, 0.02e-3, 1e-3, 25e3) == pytest.approx(-3.2e-12)
+    assert model.zero_input_charge(0.02e-3, 0.1e-3, 1e-3, 25e3) == pytest.approx(3.2e-12)
+    assert model.zero_input_charge(0.1e-3, 0.1e-3, 1e-3, 25e3) == 0.0
+
+
+def test_frame_count_of_the_seed_pulse():
+    # 3.50 nC at 15 pC a count is 233.3 counts, and 1.10 nC of net charge 73.3.
+    assert model.frame_count(3.50e-9, 209e-6, 15e-12, 25e3) == pytest.approx(233.33, abs=0.01)
+    assert model.frame_count(1.10e-9, 372e-6, 15e-12, 25e3) == pytest.approx(73.33, abs=0.01)
+
+
+def test_frame_count_adds_the_offset_over_the_frame():
+    # -0.2 mV on out is +8 nA, 8 pC over 1 ms, half a count at 16 pC.
+    assert model.frame_count(0.0, 1e-3, 16e-12, 25e3, channel_residual=-0.2e-3) == pytest.approx(0.5)
+    assert model.frame_count(0.0, 1e-3, 16e-12, 25e3, integrator_residual=-0.2e-3) == pytest.approx(-0.5)
+
+
+def test_balance_of_the_seed_pulse():
+    assert model.balance(73, 233) == pytest.approx(0.3133, abs=1e-4)
+    assert model.balance(-73, 233) == pytest.approx(-0.3133, abs=1e-4)
+    with pytest.raises(model.ModelError, match="no count"):
+        model.balance(5, 0)
