@@ -15,4 +15,4 @@ def test_search_restarts_after_en_pulse(tmp_path):
     summary = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
     assert summary, result.stdout
     assert summary.group(2) == "0", result.stdout
-    assert summary.group(1) == "8", result.stdout
+    assert summary.group(1) == "13", result.stdout

@@ -1,4 +1,4 @@
-// Self-checking testbench of the offset search around a behavioural channel.
+// Self-checking testbench of the search logic around a behavioural channel and integrator.
 `timescale 1ns / 1ns
 
 module meason_sar_tb;
@@ -6,20 +6,31 @@ module meason_sar_tb;
   // Trim step at tt, lsb_mv of `signoff sim signoff/meason.toml offset --corner tt --samples 0`
   // on the extracted core
   parameter real LSB = 0.17698e-3;
+  parameter real LSB2 = 0.25e-3;  // integrator trim step, only its sign matters here
   parameter int SEARCH_CLOCKS = 68;  // rst_n release to ready
   parameter int MID_SCALE_CLOCKS = 20;  // the same with cal_en low
   parameter int BITS = 6;
+  parameter int FRAME_LATENCY = 3;  // rising edges from frame to the synchronised edge's action
 
   localparam realtime PERIOD = 1000.0;
+  localparam realtime DECISION = 21.0;  // integrator's comparator after each clock edge
+  localparam realtime FRAME_SKEW = 300.0;  // frame moves this long after a rising edge
   localparam int TIMEOUT_CLOCKS = 200;
+  // The decision made at one edge is sampled at the next and sets the packet of the half clock
+  // after that, so the integrator swings by up to 2 + 2·|input| packets in a frame.
+  localparam real LEVEL_LIMIT = 4.0;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b1;
   logic cal_en = 1'b1;
   logic cmp = 1'bx;
-  logic [5:0] trim;
+  logic cmp2 = 1'bx;
+  logic frame = 1'b0;
+  logic [5:0] trim, trim2;
+  logic [11:0] count;
   logic run, eval, strobe, ready, sat;
+  logic sat2, pa, na, pb, nb, ci_rst, valid, ovf;
 
   int checks = 0;
   int failed = 0;
@@ -32,8 +43,10 @@ module meason_sar_tb;
     checks++;
     if (!condition) begin
       failed++;
-      $display("FAIL %s at %0t ns (trim %b, run %b, eval %b, strobe %b, ready %b, sat %b)", what,
-               $time, trim, run, eval, strobe, ready, sat);
+      $display("FAIL %s at %0t ns (trim %b, trim2 %b, run %b, eval %b, strobe %b, ready %b, sat %b, sat2 %b, ",
+               what, $time, trim, trim2, run, eval, strobe, ready, sat, sat2,
+               "packets %b%b%b%b, ci_rst %b, count %0d, valid %b, ovf %b)", pa, na, pb, nb, ci_rst,
+               $signed(count), valid, ovf);
     end
   endtask
 
@@ -62,27 +75,175 @@ module meason_sar_tb;
     mark = $realtime;
   end
 
+  // BEHAVIOURAL INTEGRATOR
+  // level is yo - vr in packets. Every clock edge closes a half clock, in which the integrator
+  // took its own residual during evaluate, was shorted by ci_rst, or took the input charge less
+  // the packet of the cap that served that half clock. The comparator reads the sign after the
+  // edge, and the logic samples it at the next edge. What a half clock held is sampled 1 ns into
+  // it, because Icarus can show a process woken by clk the flops' new values.
+  real offset2;
+  real charge = 0.0;  // input per half clock, in packets
+  real level = 0.0;
+  real level_end = 0.0;  // at the last rising edge with packets
+  real charge_in = 0.0;
+  logic half_eval, half_ci_rst, half_plus, half_minus;
+  logic [5:0] half_trim2;
+
+  function automatic real residual2(input logic [5:0] code);
+    residual2 = offset2 - (real'(code) - 32.0) * LSB2 + LSB2 / 2.0;
+  endfunction
+
+  always @(clk) begin : integrator
+    logic decision;
+    if (half_eval === 1'b1) begin
+      level -= residual2(half_trim2) / LSB2;
+    end else if (half_ci_rst !== 1'b0) begin
+      level = 0.0;
+    end else begin
+      level += charge - real'(half_plus) + real'(half_minus);
+      charge_in += charge;
+      if (clk === 1'b1) level_end = level;
+    end
+    // Reduction XOR flags an unknown bit; $isunknown of a concatenation misreads here in Icarus 13.
+    decision = ((^{half_eval, half_ci_rst, half_trim2, half_plus, half_minus}) === 1'bx) ? 1'bx : (level > 0.0);
+
+    #1;
+    half_eval = eval;
+    half_ci_rst = ci_rst;
+    half_trim2 = trim2;
+    {half_plus, half_minus} = (clk === 1'b1) ? {pa, na} : {pb, nb};
+    #(DECISION - 1.0) cmp2 = decision;
+  end
+
+  // PACKET REFERENCE
+  // The count as the logic keeps it: both packets of a clock added at the rising edge that ends
+  // it, saturating on that sum. issued is the plain sum of the packets seen on the pins.
+  int exact = 0;
+  int issued = 0;
+  int packets_seen = 0;
+  int expected_count = 0;
+  logic expected_ovf = 1'b0;
+  int last_a = 0;  // cap A's packet sampled after the last rising edge, -1 to 1
+  int last_b = 0;
+
+  task automatic clear_reference;
+    exact = 0;
+    issued = 0;
+    packets_seen = 0;
+    expected_count = 0;
+    expected_ovf = 1'b0;
+    last_a = 0;
+    last_b = 0;
+    charge_in = 0.0;
+    level_end = 0.0;
+  endtask
+
   // MONITORS
+  realtime last_rise = -1.0;
   realtime last_fall = -1.0;
+  realtime last_clear = -1.0;
   realtime strobe_rise = -1.0;
   realtime eval_fall = -1.0;
   realtime eval_rise = -1.0;
   int eval_pulses = 0;
   int strobe_pulses = 0;
+  int decisions = 0;
+  logic in_frame = 1'b0;  // between the start and end edges of a counted frame
 
+  always @(posedge clk) last_rise = $realtime;
   always @(negedge clk) last_fall = $realtime;
+  always @(negedge rst_n or negedge en) begin
+    last_clear = $realtime;
+    decisions = 0;
+    clear_reference();
+  end
   always @(negedge eval) eval_fall = $realtime;
   always @(posedge eval) begin
     eval_rise = $realtime;
     eval_pulses++;
   end
 
+  function automatic bit live;
+    return rst_n === 1'b1 && en === 1'b1 && $realtime > last_clear;
+  endfunction
+
+  function automatic bit at_rise;
+    return (clk === 1'b1 && $realtime == last_rise) || $realtime == last_clear;
+  endfunction
+
+  function automatic bit at_fall;
+    return (clk === 1'b0 && $realtime == last_fall) || $realtime == last_clear;
+  endfunction
+
   // Outputs are sampled 1 ns after every clock edge.
   always @(clk) begin
     #1;
     check(!(run === 1'b1 && eval === 1'b1), "run and eval never high together");
     if (sat === 1'b1) check(ready === 1'b1 && (trim == 6'd0 || trim == 6'd63), "sat only at code 0 or 63");
+    if (sat2 === 1'b1) check(ready === 1'b1 && (trim2 == 6'd0 || trim2 == 6'd63), "sat2 only at code 0 or 63");
+    if (run === 1'b0 && live()) check(ci_rst === 1'b1, "ci_rst high while run is low");
+    check(!(pa === 1'b1 && na === 1'b1) && !(pb === 1'b1 && nb === 1'b1), "never a plus and a minus packet on one cap");
+    if (in_frame && $abs(level) > LEVEL_LIMIT) check(1'b0, $sformatf("integrator within %.1f packets", LEVEL_LIMIT));
   end
+
+  // Packets on the pins, and the count against the reference, after every rising edge
+  logic [5:0] trim_before, trim2_before;
+  logic [11:0] count_before;
+  logic eval_before, valid_before;
+
+  always @(posedge clk) begin : after_rise
+    logic [5:0] trial;
+    #1;
+    if (live()) begin
+      exact += last_a + last_b;
+      expected_count += last_a + last_b;
+      if (expected_count > 2047 || expected_count < -2048) begin
+        expected_count = (expected_count > 0) ? 2047 : -2048;
+        expected_ovf = 1'b1;
+      end
+      last_a = int'(pa === 1'b1) - int'(na === 1'b1);
+      issued += last_a;
+      packets_seen += int'(pa === 1'b1 || na === 1'b1);
+      check((pa | na) === ~ci_rst, "cap A's packet exactly while ci_rst is low");
+      check($signed(count) == expected_count && ovf === expected_ovf, $sformatf(
+            "count %0d and ovf %b as the reference %0d and %b", $signed(count), ovf, expected_count,
+            expected_ovf));
+      if (valid_before === 1'b1 && valid === 1'b1) check(count === count_before, "count holds while valid is high");
+
+      // Both searches move their bits at the same edge, the one that ends evaluate.
+      if (eval_before === 1'b1 && eval === 1'b0) decisions++;
+      if (trim2 !== trim2_before)
+        check(eval_before === 1'b1 && eval === 1'b0, "trim2 changes only where eval falls");
+      if (trim !== trim_before)
+        check(eval_before === 1'b1 && eval === 1'b0, "trim changes only where eval falls");
+      if (decisions < BITS) begin
+        trial = 6'b1 << (BITS - 1 - decisions);
+        check((trim & ((trial << 1) - 6'd1)) === trial && (trim2 & ((trial << 1) - 6'd1)) === trial,
+              $sformatf("both searches on trial bit %0d", BITS - 1 - decisions));
+      end
+    end
+    trim_before = trim;
+    trim2_before = trim2;
+    eval_before = eval;
+    count_before = count;
+    valid_before = valid;
+  end
+
+  always @(negedge clk) begin
+    #1;
+    if (live()) begin
+      last_b = int'(pb === 1'b1) - int'(nb === 1'b1);
+      issued += last_b;
+      packets_seen += int'(pb === 1'b1 || nb === 1'b1);
+      check((pb | nb) === ~ci_rst, "cap B's packet exactly while ci_rst was low at the rising edge");
+    end
+  end
+
+  // Each cap's packet is held for a whole clock, so it may only move on its own edge.
+  always @(pa or na) if (live() || $realtime == last_clear) check(at_rise(), "pa and na change only on rising edges");
+  always @(pb or nb) if (live() || $realtime == last_clear) check(at_fall(), "pb and nb change only on falling edges");
+  always @(ci_rst or count or valid or ovf)
+    if (live() || $realtime == last_clear) check(at_rise(), "ci_rst, count, valid and ovf change only on rising edges");
 
   // Strobe rises at the falling edge inside the last evaluate clock and falls at the next
   // falling edge, half a clock after eval.
@@ -110,6 +271,13 @@ module meason_sar_tb;
     return !$isunknown(code) && $abs(residual(code, 1'b0)) <= best + LSB * 1e-6;
   endfunction
 
+  function automatic bit nearest2(input logic [5:0] code);
+    real best = 1.0;
+    for (int c = 0; c < 64; c++)
+      if ($abs(residual2(6'(c)) - LSB2 / 2.0) < best) best = $abs(residual2(6'(c)) - LSB2 / 2.0);
+    return !$isunknown(code) && $abs(residual2(code) - LSB2 / 2.0) <= best + LSB2 * 1e-6;
+  endfunction
+
   // Clocks from now to ready, or -1 at the time-out
   task automatic clocks_to_ready(output int clocks);
     clocks = 0;
@@ -123,11 +291,19 @@ module meason_sar_tb;
 
   task automatic check_run_mode(input string what);
     logic [5:0] code = trim;
+    logic [5:0] code2 = trim2;
     check(run === 1'b1 && eval === 1'b0, {what, ": run mode at ready"});
     check(sat === (code == 6'd0 || code == 6'd63), {what, ": sat at code 0 or 63 and nowhere else"});
+    check(sat2 === (code2 == 6'd0 || code2 == 6'd63), {what, ": sat2 at code 0 or 63 and nowhere else"});
     repeat (4) @(posedge clk);
-    #1 check(trim === code && ready === 1'b1 && run === 1'b1 && eval === 1'b0 && strobe === 1'b0,
-             {what, ": code and run mode held after ready"});
+    #1 check(trim === code && trim2 === code2 && ready === 1'b1 && run === 1'b1 && eval === 1'b0
+             && strobe === 1'b0, {what, ": codes and run mode held after ready"});
+  endtask
+
+  task automatic check_searches(input int clocks, input string what);
+    check(clocks == SEARCH_CLOCKS, $sformatf("%s: ready %0d clocks after the release", what, clocks));
+    check(nearest(trim), $sformatf("%s: nearest code, got %0d", what, trim));
+    check(nearest2(trim2), $sformatf("%s: nearest integrator code, got %0d", what, trim2));
   endtask
 
   // rst_n low for three clocks, released a quarter clock after a rising edge, with the pulse
@@ -141,24 +317,25 @@ module meason_sar_tb;
     #(PERIOD / 4) rst_n = 1'b1;
   endtask
 
-  task automatic power_up(input real trial_offset, input string what);
+  task automatic power_up(input real trial_offset, input real trial_offset2, input string what);
     int clocks;
     offset = trial_offset;
+    offset2 = trial_offset2;
     cmp = 1'bx;
     reset_and_release();
     clocks_to_ready(clocks);
-    check(clocks == SEARCH_CLOCKS, $sformatf("%s: ready %0d clocks after rst_n", what, clocks));
-    check(nearest(trim), $sformatf("%s: nearest code, got %0d", what, trim));
+    check_searches(clocks, what);
     check(eval_pulses == BITS && strobe_pulses == BITS, $sformatf("%s: %0d evaluates and %0d strobes",
                                                                  what, eval_pulses, strobe_pulses));
     check_run_mode(what);
   endtask
 
   // en low at a given clock of the search, then back high after ten clocks
-  task automatic en_pulse(input int clock, input realtime delay, input real trial_offset);
+  task automatic en_pulse(input int clock, input realtime delay, input real trial_offset, input real trial_offset2);
     int clocks;
     string what = $sformatf("en low at clock %0d", clock);
     offset = trial_offset;
+    offset2 = trial_offset2;
     reset_and_release();
     repeat (clock) @(posedge clk);
     #(delay) en = 1'b0;
@@ -172,8 +349,7 @@ module meason_sar_tb;
     @(posedge clk);
     #(PERIOD / 4) en = 1'b1;
     clocks_to_ready(clocks);
-    check(clocks == SEARCH_CLOCKS, $sformatf("%s: ready %0d clocks after en", what, clocks));
-    check(nearest(trim), $sformatf("%s: nearest code, got %0d", what, trim));
+    check_searches(clocks, what);
     check(eval_pulses == BITS && strobe_pulses == BITS, {what, ": a whole search after en"});
     check_run_mode(what);
   endtask
@@ -181,32 +357,173 @@ module meason_sar_tb;
   task automatic mid_scale;
     int clocks;
     offset = 10.0 * LSB;
+    offset2 = -10.0 * LSB2;
     cal_en = 1'b0;
     reset_and_release();
     clocks_to_ready(clocks);
     check(clocks == MID_SCALE_CLOCKS, $sformatf("cal_en low: ready %0d clocks after rst_n", clocks));
-    check(trim === 6'b100000, "cal_en low: mid-scale code");
+    check(trim === 6'b100000 && trim2 === 6'b100000, "cal_en low: mid-scale codes");
     repeat (BITS * 8) @(posedge clk);
     check(eval_pulses == 0 && strobe_pulses == 0, "cal_en low: no evaluate and no strobe");
     check_run_mode("cal_en low");
     cal_en = 1'b1;
   endtask
 
+  // FRAMES
+  // frame moves FRAME_SKEW after a rising edge, so the synchronised frame acts on the third
+  // rising edge after it.
+  task automatic move_frame(input logic level_to, input int clocks_before);
+    repeat (clocks_before) @(posedge clk);
+    #(FRAME_SKEW) frame = level_to;
+  endtask
+
+  // Called at the start edge
+  task automatic frame_started(input string what);
+    clear_reference();
+    #1 check(ci_rst === 1'b1 && valid === 1'b0 && count === 12'd0 && ovf === 1'b0 && pa === 1'b0
+             && na === 1'b0, {what, ": start edge lowers valid, clears count and ovf, holds ci_rst"});
+    in_frame = 1'b1;
+  endtask
+
+  task automatic first_packets(input string what);
+    @(posedge clk);
+    #1 check(ci_rst === 1'b0 && (pa | na) === 1'b1, {what, ": ci_rst high for one clock, then packets"});
+  endtask
+
+  // A frame of the given clocks at a constant input charge. Packets run from one clock after the
+  // start edge to the end edge, so two fewer than twice the clocks.
+  task automatic run_frame(input real input_charge, input int clocks, input string what);
+    logic [11:0] held;
+    charge = input_charge;
+    @(posedge clk);
+    fork
+      begin
+        #(FRAME_SKEW) frame = 1'b1;
+        #(clocks * PERIOD) frame = 1'b0;
+      end
+      begin
+        repeat (FRAME_LATENCY) @(posedge clk);
+        frame_started(what);
+        if (clocks > 1) first_packets(what);
+        repeat (clocks > 1 ? clocks - 1 : clocks) @(posedge clk);
+      end
+    join
+    #2;  // after the reference's own update at 1 ns
+    in_frame = 1'b0;
+    check(valid === 1'b1 && ci_rst === 1'b1 && pa === 1'b0 && na === 1'b0,
+          {what, ": end edge raises valid and ci_rst and stops cap A"});
+    check(packets_seen == 2 * (clocks - 1), $sformatf("%s: %0d packets for %0d clocks", what, packets_seen,
+                                                     clocks));
+    if (!expected_ovf) begin
+      check($signed(count) == issued && $signed(count) == exact && ovf === 1'b0, $sformatf(
+            "%s: count %0d equals the %0d packets issued", what, $signed(count), issued));
+      check($abs(real'(issued) + level_end - charge_in) < 1e-6, $sformatf(
+            "%s: count and the integrator's level balance the input charge", what));
+    end else begin
+      check(ovf === 1'b1 && count === (exact > 0 ? 12'h7ff : 12'h800), $sformatf(
+            "%s: count %0d saturated with ovf for %0d packets", what, $signed(count), exact));
+    end
+    @(negedge clk);
+    #1 check(pb === 1'b0 && nb === 1'b0, {what, ": cap B stops half a clock after cap A"});
+    held = count;
+    repeat (5) @(posedge clk);
+    #1 check(valid === 1'b1 && count === held && pa === 1'b0 && pb === 1'b0, {what, ": count and valid held"});
+    charge = 0.0;
+  endtask
+
+  // Frames wait for run, and a frame that is already high when run rises is not counted.
+  task automatic frame_in_calibration;
+    int clocks = 0;
+    offset = 3.25 * LSB;
+    offset2 = -12.0 * LSB2;
+    charge = 0.4;
+    reset_and_release();
+    fork
+      begin
+        move_frame(1'b1, 25);
+        move_frame(1'b0, 20);
+        move_frame(1'b1, 10);
+        move_frame(1'b0, 30);
+      end
+      clocks_to_ready(clocks);
+    join
+    check_searches(clocks, "frame during the search");
+    check(valid === 1'b0 && ci_rst === 1'b1 && count === 12'd0 && packets_seen == 0,
+          "frame during the search: not counted after run rises");
+    repeat (8) @(posedge clk);
+    #1 check(valid === 1'b0 && ci_rst === 1'b1 && packets_seen == 0,
+             "frame during the search: its fall after run raises no valid");
+    run_frame(0.4, 40, "first frame after the search");
+  endtask
+
+  // rst_n or en low in the middle of a frame clears it at once, and the frame still high after
+  // the new search is not counted.
+  task automatic clear_mid_frame(input bit use_en, input real input_charge, input int clocks, input string what);
+    int clocks_ready;
+    offset = -6.5 * LSB;
+    offset2 = 17.25 * LSB2;
+    charge = input_charge;
+    move_frame(1'b1, 1);
+    repeat (FRAME_LATENCY) @(posedge clk);
+    frame_started(what);
+    first_packets(what);
+    repeat (clocks) @(posedge clk);
+    #(PERIOD * 0.6);
+    in_frame = 1'b0;
+    if (use_en) en = 1'b0;
+    else rst_n = 1'b0;
+    #1 check(ci_rst === 1'b1 && {pa, na, pb, nb} === 4'b0000 && count === 12'd0 && valid === 1'b0
+             && ovf === 1'b0 && run === 1'b0 && ready === 1'b0, {what, ": frame cleared at once"});
+    clear_reference();
+    repeat (5) @(posedge clk);
+    #(PERIOD / 4);
+    en = 1'b1;
+    rst_n = 1'b1;
+    clocks_to_ready(clocks_ready);
+    check_searches(clocks_ready, what);
+    repeat (10) @(posedge clk);
+    #1 check(valid === 1'b0 && ci_rst === 1'b1 && packets_seen == 0, {what, ": frame left high is not counted"});
+    move_frame(1'b0, 0);
+    repeat (6) @(posedge clk);
+    #1 check(valid === 1'b0 && ci_rst === 1'b1 && packets_seen == 0, {what, ": its fall raises no valid"});
+  endtask
+
   initial begin
-    // Offsets in quarter steps from two LSB below the range to two above, ties included
+    // Offsets in quarter steps from two LSB below the range to two above, ties included, with
+    // the integrator's offset swept the other way.
     for (int quarter = -136; quarter <= 132; quarter++)
-      power_up(quarter * LSB / 4.0, $sformatf("offset %0d/4 LSB", quarter));
+      power_up(quarter * LSB / 4.0, -(quarter + 2) * LSB2 / 4.0, $sformatf("offset %0d/4 LSB", quarter));
 
     mid_scale();
 
     // en low in the wait, in evaluate, with strobe high in and after evaluate, in the follower
     // phase and in run mode
-    en_pulse(5, 100.0, 7.25 * LSB);
-    en_pulse(24, 700.0, -3.5 * LSB);
-    en_pulse(42, 600.0, 20.0 * LSB);
-    en_pulse(51, 100.0, -31.0 * LSB);
-    en_pulse(53, 300.0, 31.25 * LSB);
-    en_pulse(80, 300.0, 0.3 * LSB);
+    en_pulse(5, 100.0, 7.25 * LSB, -20.5 * LSB2);
+    en_pulse(24, 700.0, -3.5 * LSB, 31.75 * LSB2);
+    en_pulse(42, 600.0, 20.0 * LSB, -33.0 * LSB2);
+    en_pulse(51, 100.0, -31.0 * LSB, 0.25 * LSB2);
+    en_pulse(53, 300.0, 31.25 * LSB, 5.5 * LSB2);
+    en_pulse(80, 300.0, 0.3 * LSB, -0.75 * LSB2);
+
+    // Frames back to back after a search, at inputs of both signs, an empty frame, then the
+    // count saturating both ways
+    power_up(2.0 * LSB, -7.0 * LSB2, "before the frames");
+    run_frame(0.3, 60, "frame at +0.3");
+    run_frame(-0.45, 25, "frame at -0.45");
+    run_frame(0.0, 33, "frame at zero");
+    run_frame(0.97, 20, "frame at +0.97");
+    run_frame(-0.8, 2, "frame of two clocks");
+    run_frame(0.2, 1, "frame of one clock");
+    run_frame(0.9, 1300, "frame above +2047");
+    run_frame(-0.9, 1300, "frame below -2048");
+    run_frame(0.8, 1280, "frame reaching +2047");
+    run_frame(-0.25, 8, "frame after an overflow");
+
+    frame_in_calibration();
+    clear_mid_frame(1'b1, 0.6, 30, "en low mid-frame");
+    run_frame(-0.35, 30, "frame after en");
+    clear_mid_frame(1'b0, -0.95, 1200, "rst_n low mid-frame after ovf");
+    run_frame(0.15, 30, "frame after rst_n");
 
     $display("checks %0d failed %0d", checks, failed);
     $finish;
