@@ -46,6 +46,15 @@ def test_slow_corner_worst_is_removal():
     assert flow_bench.worst_check(flow_bench.parse_checks(SLOW)) == ("removal", pytest.approx(0.470))
 
 
+def test_half_cycle_path_from_cmp2_is_read():
+    text = (CASES / "flow_sta_slow_both_edges.txt").read_text()
+    assert "Endpoint: pb$_DFF_NN0_ (falling edge-triggered flip-flop clocked by clk)" in text
+    slacks = flow_bench.parse_checks(text)
+    assert slacks == pytest.approx({"setup": 474.462, "hold": 0.688, "recovery": 498.402, "removal": 0.179})
+    assert flow_bench.worst_check(slacks) == ("removal", pytest.approx(0.179))
+    assert flow_bench.parse_annotation(text) == []
+
+
 @pytest.mark.parametrize("hold, removal, worst", [
     (0.150, 0.310, "hold"),
     (0.310, 0.150, "removal"),
