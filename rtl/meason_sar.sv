@@ -13,14 +13,12 @@ module meason_sar (
     output logic        strobe,
     output logic        ready,
     output logic        sat,
-    input  logic        cmp2,    // high when yo is above vr, decided after every clock edge
+    input  logic        cmp2,    // sign of the packet of the half clock that ends at this edge, high for plus
     input  logic        frame,   // asynchronous
     output logic [5:0]  trim2,
     output logic        sat2,
-    output logic        pa,      // cap A packets, set on rising edges
-    output logic        na,
-    output logic        pb,      // cap B packets, set on falling edges
-    output logic        nb,
+    output logic        pka,     // cap A packet in the half clock after this rising edge
+    output logic        pkb,     // cap B packet in the half clock after this falling edge
     output logic        ci_rst,
     output logic [11:0] count,   // two's complement
     output logic        valid,
@@ -54,6 +52,10 @@ module meason_sar (
   logic       frame_fall;
   logic       frame_start;
   logic       framing;  // from the frame's start to its end, the ci_rst clock included
+  logic       plus_a;   // cap A's packet of this clock, its sign taken at the falling edge
+  logic       minus_a;
+  logic       plus_b;
+  logic       minus_b;
   logic [2:0] packets;  // net packets of the last clock, -2 to +2
   logic [12:0] count_sum;
 
@@ -156,28 +158,45 @@ module meason_sar (
       framing <= 1'b0;
       ci_rst  <= 1'b1;
       valid   <= 1'b0;
-      pa      <= 1'b0;
-      na      <= 1'b0;
+      pka     <= 1'b0;
     end else if (framing && frame_fall) begin
       framing <= 1'b0;
       ci_rst  <= 1'b1;
       valid   <= 1'b1;
-      pa      <= 1'b0;
-      na      <= 1'b0;
+      pka     <= 1'b0;
     end else if (frame_start) begin
       framing <= 1'b1;
       valid   <= 1'b0;
     end else if (framing) begin
       ci_rst <= 1'b0;
-      pa     <= cmp2;
-      na     <= ~cmp2;
+      pka    <= 1'b1;
     end
   end
+
+  // CAP B AND PACKET SIGNS
+  // ci_rst comes from the rising edge half a clock before, so cap B starts and stops half a clock
+  // after cap A. The analog block captures each packet's sign a few ns after the edge that starts
+  // its half clock and holds it on cmp2 through the edge that ends it. Cap A's sign is therefore
+  // read at the falling edge and kept for the count, and cap B's at the rising edge itself.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      pkb     <= 1'b0;
+      plus_a  <= 1'b0;
+      minus_a <= 1'b0;
+    end else begin
+      pkb     <= !ci_rst;
+      plus_a  <= pka && cmp2;
+      minus_a <= pka && !cmp2;
+    end
+  end
+
+  assign plus_b = pkb && cmp2;
+  assign minus_b = pkb && !cmp2;
 
   // COUNTER
   // Both packets of a clock are added on the rising edge that ends it, the last pair on the
   // edge that raises valid. The count saturates on the clock's sum.
-  assign packets = 3'(pa) - 3'(na) + 3'(pb) - 3'(nb);
+  assign packets = 3'(plus_a) - 3'(minus_a) + 3'(plus_b) - 3'(minus_b);
   assign count_sum = {count[11], count} + {{10{packets[2]}}, packets};
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -194,19 +213,6 @@ module meason_sar (
         count <= count_sum[12] ? COUNT_MIN : COUNT_MAX;
         ovf   <= 1'b1;
       end
-    end
-  end
-
-  // CAP B PACKETS
-  // ci_rst comes from the rising edge half a clock before, so cap B starts and stops half a clock
-  // after cap A.
-  always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      pb <= 1'b0;
-      nb <= 1'b0;
-    end else begin
-      pb <= !ci_rst && cmp2;
-      nb <= !ci_rst && !cmp2;
     end
   end
 

@@ -10,7 +10,7 @@ BENCH = ROOT / "bench" / "logic"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 LIBERTY = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = [KIT / "verilog" / "primitives.v", KIT / "verilog" / "sky130_fd_sc_hd.v"]
-OUTPUTS = 37
+OUTPUTS = 35
 
 # Same cells as the flow leaves out
 SYNTHESIS = """read_slang {rtl}

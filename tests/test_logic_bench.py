@@ -17,7 +17,7 @@ def test_failed_checks_are_read():
 
 
 def test_unknown_outputs_are_read():
-    text = "unknown output pb\nunknown output count[11]\nunknown outputs 2 of 37\n"
+    text = "unknown output pkb\nunknown output count[11]\nunknown outputs 2 of 35\n"
     assert logic_bench.parse_unknown(text) == 2
 
 
@@ -43,10 +43,10 @@ def test_garbled_or_missing_testbench_summary_fails(text):
 @pytest.mark.parametrize("text", [
     "",
     "unknown outputs 0 of 11\n",
-    "unknown outputs 0 of 36\n",
-    "unknown outputs 38 of 37\n",
-    "unknown outputs x of 37\n",
-    "unknown outputs 0 of 37\nunknown outputs 1 of 37\n",
+    "unknown outputs 0 of 37\n",
+    "unknown outputs 36 of 35\n",
+    "unknown outputs x of 35\n",
+    "unknown outputs 0 of 35\nunknown outputs 1 of 35\n",
 ])
 def test_garbled_or_missing_reset_summary_fails(text):
     with pytest.raises(logic_bench.BenchError):

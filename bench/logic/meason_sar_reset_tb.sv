@@ -11,7 +11,7 @@ module meason_sar_reset_tb;
   localparam int AFTER_CLOCKS = 120;
   localparam realtime SETTLE = 100.0;  // from rst_n low to the first look
   localparam realtime DECISION = 21.0;  // integrator's comparator after each clock edge
-  localparam int OUTPUTS = 37;
+  localparam int OUTPUTS = 35;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
@@ -23,7 +23,7 @@ module meason_sar_reset_tb;
   logic [5:0] trim, trim2;
   logic [11:0] count;
   logic run, eval, strobe, ready, sat;
-  logic sat2, pa, na, pb, nb, ci_rst, valid, ovf;
+  logic sat2, pka, pkb, ci_rst, valid, ovf;
   logic watching = 1'b0;
   logic released = 1'b0;
   logic [OUTPUTS-1:0] unknown = '0;
@@ -44,10 +44,8 @@ module meason_sar_reset_tb;
       .frame(frame),
       .trim2(trim2),
       .sat2(sat2),
-      .pa(pa),
-      .na(na),
-      .pb(pb),
-      .nb(nb),
+      .pka(pka),
+      .pkb(pkb),
       .ci_rst(ci_rst),
       .count(count),
       .valid(valid),
@@ -61,25 +59,23 @@ module meason_sar_reset_tb;
       0: return "ovf";
       1: return "valid";
       14: return "ci_rst";
-      15: return "nb";
-      16: return "pb";
-      17: return "na";
-      18: return "pa";
-      19: return "sat2";
-      26: return "sat";
-      27: return "ready";
-      28: return "strobe";
-      29: return "eval";
-      30: return "run";
+      15: return "pkb";
+      16: return "pka";
+      17: return "sat2";
+      24: return "sat";
+      25: return "ready";
+      26: return "strobe";
+      27: return "eval";
+      28: return "run";
       default:
         if (index < 14) return $sformatf("count[%0d]", index - 2);
-        else if (index < 26) return $sformatf("trim2[%0d]", index - 20);
-        else return $sformatf("trim[%0d]", index - 31);
+        else if (index < 24) return $sformatf("trim2[%0d]", index - 18);
+        else return $sformatf("trim[%0d]", index - 29);
     endcase
   endfunction
 
   // Every change of an output is looked at, so a passing X counts too.
-  wire [OUTPUTS-1:0] outputs = {trim, run, eval, strobe, ready, sat, trim2, sat2, pa, na, pb, nb, ci_rst, count,
+  wire [OUTPUTS-1:0] outputs = {trim, run, eval, strobe, ready, sat, trim2, sat2, pka, pkb, ci_rst, count,
                                 valid, ovf};
 
   always @(outputs or watching)

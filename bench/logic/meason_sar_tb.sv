@@ -16,9 +16,9 @@ module meason_sar_tb;
   localparam realtime DECISION = 21.0;  // integrator's comparator after each clock edge
   localparam realtime FRAME_SKEW = 300.0;  // frame moves this long after a rising edge
   localparam int TIMEOUT_CLOCKS = 200;
-  // The decision made at one edge is sampled at the next and sets the packet of the half clock
-  // after that, so the integrator swings by up to 2 + 2·|input| packets in a frame.
-  localparam real LEVEL_LIMIT = 4.0;
+  // Each packet takes the sign of the level at the edge that starts its half clock, so the
+  // integrator stays within 1 + |input| packets, below 2 at every input used here.
+  localparam real LEVEL_LIMIT = 2.0;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -30,7 +30,7 @@ module meason_sar_tb;
   logic [5:0] trim, trim2;
   logic [11:0] count;
   logic run, eval, strobe, ready, sat;
-  logic sat2, pa, na, pb, nb, ci_rst, valid, ovf;
+  logic sat2, pka, pkb, ci_rst, valid, ovf;
 
   int checks = 0;
   int failed = 0;
@@ -45,7 +45,7 @@ module meason_sar_tb;
       failed++;
       $display("FAIL %s at %0t ns (trim %b, trim2 %b, run %b, eval %b, strobe %b, ready %b, sat %b, sat2 %b, ",
                what, $time, trim, trim2, run, eval, strobe, ready, sat, sat2,
-               "packets %b%b%b%b, ci_rst %b, count %0d, valid %b, ovf %b)", pa, na, pb, nb, ci_rst,
+               "pka %b, pkb %b, ci_rst %b, count %0d, valid %b, ovf %b)", pka, pkb, ci_rst,
                $signed(count), valid, ovf);
     end
   endtask
@@ -78,65 +78,86 @@ module meason_sar_tb;
   // BEHAVIOURAL INTEGRATOR
   // level is yo - vr in packets. Every clock edge closes a half clock, in which the integrator
   // took its own residual during evaluate, was shorted by ci_rst, or took the input charge less
-  // the packet of the cap that served that half clock. The comparator reads the sign after the
-  // edge, and the logic samples it at the next edge. What a half clock held is sampled 1 ns into
-  // it, because Icarus can show a process woken by clk the flops' new values.
+  // the packet of the cap that served that half clock. The comparator's sign at the edge is
+  // captured at once and sets the packet of the half clock that begins there, if that cap is
+  // enabled, and cmp2 shows it until just after the next edge. What a half clock holds is sampled
+  // 1 ns into it, because Icarus can show a process woken by clk the flops' new values.
   real offset2;
   real charge = 0.0;  // input per half clock, in packets
   real level = 0.0;
   real level_end = 0.0;  // at the last rising edge with packets
   real charge_in = 0.0;
-  logic half_eval, half_ci_rst, half_plus, half_minus;
+  logic half_eval, half_ci_rst;
   logic [5:0] half_trim2;
+  int half_packet = 0;  // -1 to 1
 
   function automatic real residual2(input logic [5:0] code);
     residual2 = offset2 - (real'(code) - 32.0) * LSB2 + LSB2 / 2.0;
   endfunction
 
+  // PACKET REFERENCE
+  // The count as the logic keeps it: both packets of a clock added at the rising edge that ends
+  // it, saturating on that sum. exact is the same sum without saturation, delivered the plain sum
+  // of the packets the integrator took.
+  int exact = 0;
+  int delivered = 0;
+  int packets_seen = 0;
+  int expected_count = 0;
+  logic expected_ovf = 1'b0;
+  int clock_packets = 0;  // closed since the last rising edge
+
+  task automatic clear_reference;
+    exact = 0;
+    delivered = 0;
+    packets_seen = 0;
+    expected_count = 0;
+    expected_ovf = 1'b0;
+    clock_packets = 0;
+    half_packet = 0;
+    charge_in = 0.0;
+    level_end = 0.0;
+  endtask
+
   always @(clk) begin : integrator
     logic decision;
+    logic enable;
     if (half_eval === 1'b1) begin
       level -= residual2(half_trim2) / LSB2;
     end else if (half_ci_rst !== 1'b0) begin
       level = 0.0;
     end else begin
-      level += charge - real'(half_plus) + real'(half_minus);
+      level += charge - real'(half_packet);
       charge_in += charge;
+      delivered += half_packet;
+      packets_seen += int'(half_packet != 0);
+      clock_packets += half_packet;
       if (clk === 1'b1) level_end = level;
     end
+    if (clk === 1'b1) begin
+      exact += clock_packets;
+      expected_count += clock_packets;
+      if (expected_count > 2047 || expected_count < -2048) begin
+        expected_count = (expected_count > 0) ? 2047 : -2048;
+        expected_ovf = 1'b1;
+      end
+      clock_packets = 0;
+    end
     // Reduction XOR flags an unknown bit; $isunknown of a concatenation misreads here in Icarus 13.
-    decision = ((^{half_eval, half_ci_rst, half_trim2, half_plus, half_minus}) === 1'bx) ? 1'bx : (level > 0.0);
+    decision = ((^{half_eval, half_ci_rst, half_trim2}) === 1'bx) ? 1'bx : (level > 0.0);
 
     #1;
     half_eval = eval;
     half_ci_rst = ci_rst;
     half_trim2 = trim2;
-    {half_plus, half_minus} = (clk === 1'b1) ? {pa, na} : {pb, nb};
+    enable = (clk === 1'b1) ? pka : pkb;
+    half_packet = 0;
+    if (enable === 1'b1) begin
+      check(decision !== 1'bx && half_eval === 1'b0 && half_ci_rst === 1'b0,
+            "packets only outside evaluate and ci_rst, on a known sign");
+      half_packet = (decision === 1'b1) ? 1 : -1;
+    end
     #(DECISION - 1.0) cmp2 = decision;
   end
-
-  // PACKET REFERENCE
-  // The count as the logic keeps it: both packets of a clock added at the rising edge that ends
-  // it, saturating on that sum. issued is the plain sum of the packets seen on the pins.
-  int exact = 0;
-  int issued = 0;
-  int packets_seen = 0;
-  int expected_count = 0;
-  logic expected_ovf = 1'b0;
-  int last_a = 0;  // cap A's packet sampled after the last rising edge, -1 to 1
-  int last_b = 0;
-
-  task automatic clear_reference;
-    exact = 0;
-    issued = 0;
-    packets_seen = 0;
-    expected_count = 0;
-    expected_ovf = 1'b0;
-    last_a = 0;
-    last_b = 0;
-    charge_in = 0.0;
-    level_end = 0.0;
-  endtask
 
   // MONITORS
   realtime last_rise = -1.0;
@@ -182,11 +203,11 @@ module meason_sar_tb;
     if (sat === 1'b1) check(ready === 1'b1 && (trim == 6'd0 || trim == 6'd63), "sat only at code 0 or 63");
     if (sat2 === 1'b1) check(ready === 1'b1 && (trim2 == 6'd0 || trim2 == 6'd63), "sat2 only at code 0 or 63");
     if (run === 1'b0 && live()) check(ci_rst === 1'b1, "ci_rst high while run is low");
-    check(!(pa === 1'b1 && na === 1'b1) && !(pb === 1'b1 && nb === 1'b1), "never a plus and a minus packet on one cap");
+    if (pka === 1'b1 || pkb === 1'b1) check(run === 1'b1, "packets only while run is high");
     if (in_frame && $abs(level) > LEVEL_LIMIT) check(1'b0, $sformatf("integrator within %.1f packets", LEVEL_LIMIT));
   end
 
-  // Packets on the pins, and the count against the reference, after every rising edge
+  // Enables on the pins, and the count against the reference, after every rising edge
   logic [5:0] trim_before, trim2_before;
   logic [11:0] count_before;
   logic eval_before, valid_before;
@@ -195,16 +216,7 @@ module meason_sar_tb;
     logic [5:0] trial;
     #1;
     if (live()) begin
-      exact += last_a + last_b;
-      expected_count += last_a + last_b;
-      if (expected_count > 2047 || expected_count < -2048) begin
-        expected_count = (expected_count > 0) ? 2047 : -2048;
-        expected_ovf = 1'b1;
-      end
-      last_a = int'(pa === 1'b1) - int'(na === 1'b1);
-      issued += last_a;
-      packets_seen += int'(pa === 1'b1 || na === 1'b1);
-      check((pa | na) === ~ci_rst, "cap A's packet exactly while ci_rst is low");
+      check(pka === ~ci_rst, "cap A's packet exactly while ci_rst is low");
       check($signed(count) == expected_count && ovf === expected_ovf, $sformatf(
             "count %0d and ovf %b as the reference %0d and %b", $signed(count), ovf, expected_count,
             expected_ovf));
@@ -231,17 +243,12 @@ module meason_sar_tb;
 
   always @(negedge clk) begin
     #1;
-    if (live()) begin
-      last_b = int'(pb === 1'b1) - int'(nb === 1'b1);
-      issued += last_b;
-      packets_seen += int'(pb === 1'b1 || nb === 1'b1);
-      check((pb | nb) === ~ci_rst, "cap B's packet exactly while ci_rst was low at the rising edge");
-    end
+    if (live()) check(pkb === ~ci_rst, "cap B's packet exactly while ci_rst was low at the rising edge");
   end
 
-  // Each cap's packet is held for a whole clock, so it may only move on its own edge.
-  always @(pa or na) if (live() || $realtime == last_clear) check(at_rise(), "pa and na change only on rising edges");
-  always @(pb or nb) if (live() || $realtime == last_clear) check(at_fall(), "pb and nb change only on falling edges");
+  // Each cap's enable is held for a whole clock, so it may only move on its own edge.
+  always @(pka) if (live() || $realtime == last_clear) check(at_rise(), "pka changes only on rising edges");
+  always @(pkb) if (live() || $realtime == last_clear) check(at_fall(), "pkb changes only on falling edges");
   always @(ci_rst or count or valid or ovf)
     if (live() || $realtime == last_clear) check(at_rise(), "ci_rst, count, valid and ovf change only on rising edges");
 
@@ -380,14 +387,14 @@ module meason_sar_tb;
   // Called at the start edge
   task automatic frame_started(input string what);
     clear_reference();
-    #1 check(ci_rst === 1'b1 && valid === 1'b0 && count === 12'd0 && ovf === 1'b0 && pa === 1'b0
-             && na === 1'b0, {what, ": start edge lowers valid, clears count and ovf, holds ci_rst"});
+    #1 check(ci_rst === 1'b1 && valid === 1'b0 && count === 12'd0 && ovf === 1'b0 && pka === 1'b0
+             && pkb === 1'b0, {what, ": start edge lowers valid, clears count and ovf, holds ci_rst"});
     in_frame = 1'b1;
   endtask
 
   task automatic first_packets(input string what);
     @(posedge clk);
-    #1 check(ci_rst === 1'b0 && (pa | na) === 1'b1, {what, ": ci_rst high for one clock, then packets"});
+    #1 check(ci_rst === 1'b0 && pka === 1'b1, {what, ": ci_rst high for one clock, then packets"});
   endtask
 
   // A frame of the given clocks at a constant input charge. Packets run from one clock after the
@@ -408,26 +415,27 @@ module meason_sar_tb;
         repeat (clocks > 1 ? clocks - 1 : clocks) @(posedge clk);
       end
     join
-    #2;  // after the reference's own update at 1 ns
+    #2;
     in_frame = 1'b0;
-    check(valid === 1'b1 && ci_rst === 1'b1 && pa === 1'b0 && na === 1'b0,
+    check(valid === 1'b1 && ci_rst === 1'b1 && pka === 1'b0 && pkb === 1'(clocks > 1),
           {what, ": end edge raises valid and ci_rst and stops cap A"});
     check(packets_seen == 2 * (clocks - 1), $sformatf("%s: %0d packets for %0d clocks", what, packets_seen,
                                                      clocks));
     if (!expected_ovf) begin
-      check($signed(count) == issued && $signed(count) == exact && ovf === 1'b0, $sformatf(
-            "%s: count %0d equals the %0d packets issued", what, $signed(count), issued));
-      check($abs(real'(issued) + level_end - charge_in) < 1e-6, $sformatf(
+      check($signed(count) == delivered && $signed(count) == exact && ovf === 1'b0, $sformatf(
+            "%s: count %0d equals the %0d packets delivered", what, $signed(count), delivered));
+      check($abs(real'(delivered) + level_end - charge_in) < 1e-6, $sformatf(
             "%s: count and the integrator's level balance the input charge", what));
     end else begin
       check(ovf === 1'b1 && count === (exact > 0 ? 12'h7ff : 12'h800), $sformatf(
             "%s: count %0d saturated with ovf for %0d packets", what, $signed(count), exact));
     end
     @(negedge clk);
-    #1 check(pb === 1'b0 && nb === 1'b0, {what, ": cap B stops half a clock after cap A"});
+    #1 check(pkb === 1'b0, {what, ": cap B stops half a clock after cap A"});
     held = count;
     repeat (5) @(posedge clk);
-    #1 check(valid === 1'b1 && count === held && pa === 1'b0 && pb === 1'b0, {what, ": count and valid held"});
+    #1 check(valid === 1'b1 && count === held && pka === 1'b0 && pkb === 1'b0
+             && packets_seen == 2 * (clocks - 1), {what, ": count, valid and packets held"});
     charge = 0.0;
   endtask
 
@@ -472,7 +480,7 @@ module meason_sar_tb;
     in_frame = 1'b0;
     if (use_en) en = 1'b0;
     else rst_n = 1'b0;
-    #1 check(ci_rst === 1'b1 && {pa, na, pb, nb} === 4'b0000 && count === 12'd0 && valid === 1'b0
+    #1 check(ci_rst === 1'b1 && {pka, pkb} === 2'b00 && count === 12'd0 && valid === 1'b0
              && ovf === 1'b0 && run === 1'b0 && ready === 1'b0, {what, ": frame cleared at once"});
     clear_reference();
     repeat (5) @(posedge clk);

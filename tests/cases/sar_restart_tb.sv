@@ -13,10 +13,10 @@ module sar_restart_tb;
   logic [5:0] trim, trim2;
   logic [11:0] count;
   logic run, eval, strobe, ready, sat;
-  logic sat2, pa, na, pb, nb, ci_rst, valid, ovf;
+  logic sat2, pka, pkb, ci_rst, valid, ovf;
   real trip;       // code at which the residual offset crosses zero
   real trip2;      // the same for the integrator
-  int issued = 0;  // net packets seen on the pins
+  int issued = 0;  // net packets of the enabled half clocks
   int passed = 0;
   int failed = 0;
 
@@ -27,17 +27,18 @@ module sar_restart_tb;
   // The half unit lowers the residual by half an LSB while eval is high.
   always @(posedge strobe) cmp = (real'(trim) - (eval ? 0.5 : 0.0)) > trip;
 
-  // The integrator's comparator decides 20 ns after each edge. Outside evaluate it is low after
-  // every fourth edge, which gives three plus packets for every minus one.
+  // The integrator's sign is taken after each edge, sets the packet of the half clock that
+  // begins there if its cap is enabled, and shows on cmp2 from 20 ns on. Outside evaluate it is
+  // low after every fourth edge, which gives three plus packets for every minus one.
   int edges = 0;
 
-  always @(clk) begin
+  always @(clk) begin : integrator
+    logic sign;
     edges++;
-    #20 cmp2 = eval ? (real'(trim2) - 0.5) > trip2 : (edges % 4 != 0);
+    #1 sign = eval ? (real'(trim2) - 0.5) > trip2 : (edges % 4 != 0);
+    if ((clk ? pka : pkb) === 1'b1) issued += sign ? 1 : -1;
+    #19 cmp2 = sign;
   end
-
-  always @(posedge clk) #1 issued += int'(pa === 1'b1) - int'(na === 1'b1);
-  always @(negedge clk) #1 issued += int'(pb === 1'b1) - int'(nb === 1'b1);
 
   task automatic check(input bit condition, input string what);
     if (condition) passed++;
