@@ -382,5 +382,5 @@ width of the macro. The search logic's block goes north of the macro, next to th
 .. figure:: meason_sar_layout.png
 
    meason_sar (the search logic) after the kit's OpenROAD flow on sky130hd (``make flow``,
-   pictured by ``make flow-png``): 122 cells of 1,383 µm² (without fill and tap cells) on a 65.9 × 65.9 µm die, with no
-   routing, DRC or antenna violation.
+   pictured by ``make flow-png``): 328 cells of 3,561 µm² (without fill and tap cells) on a
+   102.9 × 102.9 µm die, with no routing, DRC or antenna violation.

@@ -48,10 +48,10 @@ def test_slow_corner_worst_is_removal():
 
 def test_half_cycle_path_from_cmp2_is_read():
     text = (CASES / "flow_sta_slow_both_edges.txt").read_text()
-    assert "Endpoint: pb$_DFF_NN0_ (falling edge-triggered flip-flop clocked by clk)" in text
+    assert "Endpoint: plus_a$_DFF_NN0_ (falling edge-triggered flip-flop clocked by clk)" in text
     slacks = flow_bench.parse_checks(text)
-    assert slacks == pytest.approx({"setup": 474.462, "hold": 0.688, "recovery": 498.402, "removal": 0.179})
-    assert flow_bench.worst_check(slacks) == ("removal", pytest.approx(0.179))
+    assert slacks == pytest.approx({"setup": 467.684, "hold": 0.291, "recovery": 499.055, "removal": 0.369})
+    assert flow_bench.worst_check(slacks) == ("hold", pytest.approx(0.291))
     assert flow_bench.parse_annotation(text) == []
 
 

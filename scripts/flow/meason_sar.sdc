@@ -14,9 +14,10 @@ set_timing_derate -early 0.95
 set_input_delay -clock clk -clock_fall -max 23.3 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
 
-# INTEGRATOR'S COMPARATOR
-# cmp2 comes from a second meason_comp clocked on both edges, and flops of both edges read it.
-# Both launches are given, so that every half-cycle path from cmp2 is timed.
+# PACKET SIGN
+# cmp2 comes from two kit flops that capture the integrator's comparator a few ns after each
+# edge, and the delay of cmp is kept for it. It is read at the next edge of either kind, so both
+# launches are given and every half-cycle path from cmp2 is timed.
 set_input_delay -clock clk -max 23.3 [get_ports cmp2]
 set_input_delay -clock clk -min 0 [get_ports cmp2]
 set_input_delay -clock clk -clock_fall -max 23.3 -add_delay [get_ports cmp2]
@@ -31,10 +32,10 @@ set_false_path -from [get_ports {rst_n en frame}]
 # OUTPUTS
 # Loads are the input pins of the channel's kit cells at the slow corner. ready and sat leave
 # the channel and are given one inv_1, as are the integrator's outputs, whose drivers are not
-# drawn yet. strobe, pb and nb leave on the falling edge, so their paths are half a clock.
+# drawn yet. strobe and pkb leave on the falling edge, so their paths are half a clock.
 set_output_delay -clock clk 0 [all_outputs]
 set_load 0.0069 [get_ports run]
 set_load 0.0038 [get_ports eval]
 set_load 0.0017 [get_ports strobe]
 set_load 0.0022 [get_ports {trim[*] ready sat}]
-set_load 0.0022 [get_ports {trim2[*] sat2 pa na pb nb ci_rst count[*] valid ovf}]
+set_load 0.0022 [get_ports {trim2[*] sat2 pka pkb ci_rst count[*] valid ovf}]

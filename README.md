@@ -248,8 +248,8 @@ count their dummy strips, which are shorted to vss.
 
 meason_sar (the search logic) goes through the kit's stock OpenROAD flow on sky130hd
 (scripts/flow/run_flow.sh with its config.mk and SDC, `make flow`, into build/flow) and is
-pictured by `make flow-png`. The routed block holds 307 cells (3,535 µm², without fill and tap
-cells) on a 101.5 × 101.5 µm die, with no routing, DRC or antenna violation (flow bench).
+pictured by `make flow-png`. The routed block holds 328 cells (3,561 µm², without fill and tap
+cells) on a 102.9 × 102.9 µm die, with no routing, DRC or antenna violation (flow bench).
 
 `make flow` also writes the block's views listed with the macro's above. The LEF abstract comes
 from the stock flow's generate_abstract step, run in the same call as finish, and the SPICE
@@ -258,14 +258,14 @@ spreads the signal pins over all four edges:
 
 | edge | layer | pins |
 |---|---|---|
-| west | met3 | cal_en, en, eval, frame, rst_n, valid |
-| east | met3 | ci_rst, cmp2, count[1:0], na, nb, pa, pb, sat, sat2, trim2[0], trim2[5:4] |
-| north | met2 | cmp, ready, run, strobe, trim[5:0], trim2[3:1] |
-| south | met2 | clk, count[11:2], ovf |
+| west | met3 | cal_en, en, eval, frame, pka, ready, rst_n, run, valid |
+| east | met3 | count[7:0], sat2, trim2[0] |
+| north | met2 | clk, cmp, cmp2, pkb, sat, strobe, trim[5:0], trim2[5:1] |
+| south | met2 | ci_rst, count[11:8], ovf |
 
 VDD and VSS are three and four met5 stripes across the core. The abstract's OBS covers the placed
 area on every layer from nwell to met5. The SPICE netlist has one subcircuit meason_sar with VDD
-and VSS last among its pins. Each of its 307 instances is a kit cell in the port order of the
+and VSS last among its pins. Each of its 328 instances is a kit cell in the port order of the
 kit's SPICE netlist, with VPWR and VPB on VDD and VGND and VNB on VSS. Fill and tap cells are
 left out, as in 6_final.v, because they hold no transistors.
 
