@@ -36,11 +36,20 @@ Xen_buf en 0 0 vdd vdd en_in sky130_fd_sc_hd__buf_2
 Xcal_buf cal_en 0 0 vdd vdd cal_in sky130_fd_sc_hd__buf_2
 
 * SEARCH LOGIC
-Ain [clk_in rst_in en_in cal_in cmp] [d_clk d_rst d_en d_cal d_cmp] to_logic
-Asearch [d_clk d_rst d_en d_cal d_cmp]
-+ [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_run d_eval d_strobe d_ready d_sat] search
-Aout [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_run d_eval d_strobe d_ready d_sat]
-+ [t5 t4 t3 t2 t1 t0 run eval strobe ready sat] from_logic
+* The integrator's comparator and frame inputs are held low, since the integrator is not in this
+* deck yet, and its outputs go to bridges only.
+Vcmp2 cmp2 0 0
+Vframe frame_in 0 0
+Ain [clk_in rst_in en_in cal_in cmp cmp2 frame_in] [d_clk d_rst d_en d_cal d_cmp d_cmp2 d_frame] to_logic
+Asearch [d_clk d_rst d_en d_cal d_cmp d_cmp2 d_frame]
++ [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_run d_eval d_strobe d_ready d_sat
++ d_u5 d_u4 d_u3 d_u2 d_u1 d_u0 d_sat2 d_pka d_pkb d_ci_rst
++ d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_ovf] search
+Aout [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_run d_eval d_strobe d_ready d_sat
++ d_u5 d_u4 d_u3 d_u2 d_u1 d_u0 d_sat2 d_pka d_pkb d_ci_rst
++ d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_ovf]
++ [t5 t4 t3 t2 t1 t0 run eval strobe ready sat u5 u4 u3 u2 u1 u0 sat2 pka pkb ci_rst
++ c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid ovf] from_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model from_logic dac_bridge out_low=0 out_high={vdd}
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/meason_sar.vvp"]
