@@ -467,3 +467,57 @@ Fault estimate from the noise gain alone
    a clear catch. The model bench shows 13.9 to 26.0 dB, because the op-amp holds its noise
    voltage across sw_cal and the current en/Ron,cal through it must come from the electrode.
    The fault is therefore aimed at model_noise itself.
+
+Charge-balance integrator
+-------------------------
+
+These entries come from the integrator's block runs (``bench/intamp.sp``), the logic bench and
+short decks of the integrator alone on the schematic at tt. The integrator is not in the
+channel's decks yet.
+
+Op-amp offset beyond the trim range
+   A W = 30 um lvt PMOS pair with a 1/2 um lvt mirror met the op-amp's budgets at tt but spread
+   by 6.2 mV (one sigma), far past a 6-bit DAC of 0.2 mV steps. An NMOS pair with a regular PMOS
+   mirror matched better, but the large mirror's pole sat at the crossover and a packet left xi
+   up to 3.7 mV off. NMOS and PMOS pairs each driving one output device made the idle current
+   follow the difference of the two pairs' offsets (0.4 nA to 111 uA over the codes). The kept
+   design is an lvt PMOS pair with a 1.8 uA tail into a cascoded strong-inversion NMOS mirror,
+   with a class-AB output stage idling at 2.5 uA: 5.27 uA at tt, 156 to 293 of gain over the
+   evaluate window, and a spread of 1.6 mV that the DAC covers at three sigma, only just at
+   ss_cold (30 seeds a corner from copies of the block deck).
+
+Half a clock of excess delay in the packet loop
+   The first logic registered cmp2 on each edge as the sign of the packet of the next half
+   clock. The decision made after one edge therefore set the packet of the half clock after the
+   next, and the behavioural loop of the logic bench swung by up to 2 + 2·|input| packets, about
+   0.74 V on Ci near full scale against 0.35 V. The sign is now captured in the analog block a
+   fixed time after each edge and sets the packet of the half clock that has just begun. The
+   logic only enables the packets (pka, pkb) and counts the captured signs, which it reads on
+   the next edge. The behavioural loop then swings by at most 1.97 packets at 0.97 packets a
+   half clock.
+
+Kit delay chains for the comparator's timing
+   The StrongARM needs about 8 ns to reset at tt and 10 ns at ss_cold, and up to 21 ns to
+   decide, so its timing first came from a chain of up to 25 kit delay gates. With 16 gates the
+   comparator did not reset and its decision stuck, and a chain of 25 gates made ngspice take
+   27,000 Newton iterations for 12 us against 3,500 to 4,000 for 16 to 21 gates (the chain
+   alone, same run). Two RC copies of the clock (res_high_po into MIM, behind kit inverters)
+   now time the reset (about 17 ns) and the capture (about 50 ns) and stretch at ss, where the
+   comparator is slowest.
+
+StrongARM under the trapezoidal rule
+   With the trapezoidal rule, a copy of meason_comp beside the integrator, with a fixed 200 mV on
+   its inputs, gave the wrong decision after every rising clock edge at a 5 ns step and now and
+   then at a 20 ns step, and the integrator ran to a rail. At a 1 ns step, or with Gear at 5 or
+   20 ns, the copy decided right in all 23 half clocks sampled and yo stayed within 0.72 to
+   1.01 V around vr. The integrator's decks use Gear.
+
+Simulation cost
+   Under Gear at a 20 ns step, the integrator alone took 20.6 s of CPU for 12 us (three runs
+   sharing the 8-core machine), where the whole channel macro takes about 0.43 s a microsecond.
+   About a third is the comparator's decisions and most of the rest the kit cells, since every
+   device is evaluated on every Newton iteration. A frame bench with the seed's pulse (about
+   600 us with the power-up) would then cost about 20 CPU-minutes a corner, and the five corners
+   with the planted fault's rerun about 200 CPU-minutes, while CI has about 80 to spare. This
+   is open: the integrator's frame rows are not in signoff/meason.toml yet, and
+   signoff/pending says so.

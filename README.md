@@ -285,6 +285,21 @@ left out, as in 6_final.v, because they hold no transistors.
 | sat | output | high when the search ended at code 0 or 63 |
 | trim[5:0] | output | trim code |
 
+The search logic also holds the digital part of the charge-balance integrator, which will count
+the net charge of each frame on chip. Its analog part (the integrator's op-amp meason_intamp,
+its packet reference, Ri and their drivers) is not in the channel's decks yet, so these pins
+are built and tested in the logic bench and the flow only:
+
+| pin | direction | function |
+|---|---|---|
+| cmp2 | input | sign of the integrator's packet that ends at this clock edge |
+| frame | input | a frame runs from its rise to its fall, asynchronous |
+| trim2[5:0], sat2 | output | the integrator's trim code, found in step with trim[5:0] |
+| pka, pkb | output | packet enables of the integrator's two reference capacitors, pka set on rising edges and pkb on falling edges |
+| ci_rst | output | shorts the integrator's capacitor, high whenever no frame runs and for the first clock of a frame |
+| count[11:0] | output | net packets of the frame, two's complement, saturating |
+| valid, ovf | output | count final; count saturated in this frame |
+
 ## Power-up sequence
 
 The logic waits 20 clocks from the release of rst_n for the bias, with the follower closed. It
