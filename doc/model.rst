@@ -33,6 +33,22 @@ Finite gain. Zt = (Rf + Ron,in) / (1 + (1 + (Rf + Ron,in)/Zs)/A0), and the loop'
 the highest frequency where A(f)·Zs/(Zs + Zf) falls through 1, with a one-pole A(f) from A0 and
 GBW.
 
+Charge balance. The integrator turns out − vcm into a current through Ri and counts packets of
+q_ref that balance it, so one count is q_lsb = q_ref·Rin/Zt of electrode charge, where Rin is Ri
+with whatever else carries the integrator's input current in series. A frame of length T with
+electrode charge Q counts
+
+   N = (Q − (Vr1 − Vr2)·T/Zt) / q_lsb
+
+before its last step, where Vr1 is the channel's trimmed residual (out above vcm) and Vr2 the
+integrator's (xi above vr). The count differs from N by what is left on Ci at the end of the
+frame. With no input, a frame reads (Vr2 − Vr1)·T/Zt, so 0.1 mV of residual reads 4 pC in 1 ms.
+The balance of a biphasic pulse is the net count over the count of its first phase. The
+integrator's own search follows the search equation above with its own LSB and its gain over
+the evaluate window. These functions (q_lsb, input_offset_current, frame_count,
+zero_input_charge, balance) have known-answer tests in tests/test_model.py and are not yet
+compared with a transistor-level frame.
+
 Model bench
 -----------
 
