@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any circuit was drawn (findings A to
 after the first cut and before the core was drawn (findings K to U), and once more with the
 core drawn and the plan for the model, logic and flow in hand (findings V to Z), and with the
 channel signed off and the plan for drawing it whole in hand (findings AA to AE), and with the
-macro drawn (finding AH). Each finding
+macro drawn (finding AH), and with the plan of the charge-balance integrator (findings AF, AG,
+AI and AJ, whose fixes are partial while the integrator is built). Each finding
 was fixed in
 the plan, or its fix is marked partial with the reason. The table keeps the failing case, its
 severity, the fix, and the run that covers it with its result.
@@ -399,6 +400,26 @@ severity, the fix, and the run that covers it with its result.
        the row cells between taps) finds no error, LVS matches, the LEF check passes and the
        planted fb strap fault is caught by LVS, SIGNOFF PASS. Magic's own full DRC in the
        layout script (MEASON_DRC=1) reports 0 rules broken.
+   * - AF
+     - The integrator's search runs beside the channel's, whose out swings to a rail during
+       evaluate and would push up to 3.4 uA into xi through Ri. The integrator's comparator
+       offset is divided only by its gain over the evaluate window.
+     - high
+     - Partial. The integrator's op-amp (meason_intamp) reaches a gain of 156 to 293 over the
+       3.5 us evaluate window at the five corners and trims to 0.08 mV or less on the nominal
+       die. sw_ri, open while run is low, is in the first cut of Ri, which is not in the
+       channel's decks yet.
+     - ``signoff sim signoff/meason.toml intamp`` at the five corners on the schematic:
+       eval_gain 156 (ss_cold) to 293 (ff_hot), residual -0.08 to +0.05 mV. The chain over the
+       seeds with both trimmed residuals is not run, because the integrator is not in the chain.
+   * - AG
+     - The locked supply_current row counts every device on vdd, and the channel alone draws
+       147.9 uA at tt against 160 uA.
+     - high
+     - Partial. meason_intamp draws 5.27 uA at tt (its bias, DAC and both stages), and the
+       reference packets cost about q_ref times 2 MHz, 2.5 to 3 uA.
+     - ``signoff sim signoff/meason.toml intamp --corner tt``: idd_ua 5.27. The supply row with
+       the integrator in the chain is not run.
    * - AH
      - The second stage (nfet_01v8) does not match the lvt mirror in type, so da sat 0.05 to
        0.22 V above db and the pair's output conductance turned that into -0.27 to -1.94 mV of
@@ -418,3 +439,24 @@ severity, the fix, and the run that covers it with its result.
        peaking at most 0.94 dB, settling at most 3.50 us and supply current 147.9 uA at tt.
        The crossings, the drift and the seeds are in doc/crossings_table.rst,
        doc/yield_table.rst and doc/montecarlo_table.rst.
+   * - AI
+     - A count that moves one step a clock needs q_lsb above 20 pC at 1 MHz, while a MIM packet
+       on a level that follows vdd spans 0.80 to 1.23 of its typical value over the crossings.
+     - medium
+     - Partial. The logic issues a packet in every half clock (pka on rising edges, pkb on
+       falling edges) and counts every packet delivered, each sign read on the edge that ends
+       its half clock. The analog capture of the sign was added after the first logic left half
+       a clock of excess delay in the loop (doc/failures.rst).
+     - ``signoff sim signoff/meason.toml logic``: 0 failed checks of the self-checking testbench
+       (frames back to back, overflow both ways, count equal to the packets delivered, the
+       behavioural loop within 1.97 packets). The q_lsb rows on transistors are not run.
+   * - AJ
+     - A 1 ms frame over the seeds does not fit CI.
+     - medium
+     - Partial. The model holds the count equation (zero-input charge (Vr2 − Vr1)·T/Zt) with
+       known-answer tests, for use with the chain's two trimmed residuals. On transistors the
+       integrator costs more than the finding assumed, so even the frame bench at the five
+       corners does not fit CI yet (doc/failures.rst, "Simulation cost").
+     - ``make test`` (tests/test_model.py, tests/test_zero_charge_post.py). No frame ran on
+       transistors through its end.
+
