@@ -518,6 +518,17 @@ Simulation cost
    About a third is the comparator's decisions and most of the rest the kit cells, since every
    device is evaluated on every Newton iteration. A frame bench with the seed's pulse (about
    600 us with the power-up) would then cost about 20 CPU-minutes a corner, and the five corners
-   with the planted fault's rerun about 200 CPU-minutes, while CI has about 80 to spare. This
-   is open: the integrator's frame rows are not in signoff/meason.toml yet, and
-   signoff/pending says so.
+   with the planted fault's rerun about 200 CPU-minutes, while CI has about 80 to spare. The
+   chain with the integrator, its clock gated off outside frames and one frame over the supply
+   current's window, ran at tt in about 11 CPU-minutes against 110 s for the same deck without
+   the integrator (both under Gear, on the 8-core machine shared with CI), and CI runs the chain
+   45 times. This is open: the integrator is not in the channel's decks and its rows are not in
+   signoff/meason.toml yet, and signoff/pending says so.
+
+Supply current with the integrator counting
+   That chain run read 160.26 uA at tt with a frame running over the 90 to 100 us window,
+   against the locked 160 uA and 147.9 uA for the channel alone, so the first cut of the
+   integrator draws about 12.4 uA while it counts: 5.27 uA in its op-amp, about 2.5 uA of
+   reference packets, and the rest in the comparator, the sign flops and the kit cells, part of
+   it crowbar current in the inverters that square the two RC clock copies. It has to come down
+   by about 1 uA at least before the row can hold.
