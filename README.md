@@ -53,7 +53,8 @@ the op-amp waits as a follower.
 All four sign-offs (signoff/meason.toml, signoff/channel.toml, signoff/core.toml and
 signoff/leaves.toml) end SIGNOFF PASS. The tables are spec/table.md as `signoff run` wrote them
 in `.ci/run` on a clean clone of commit 9d6fee0, with a netlist column added by
-scripts/datasheet_table.py. The whole analog channel is drawn as one macro, and every bench that
+scripts/datasheet_table.py, except the two slack rows of the search logic, which come from the
+run on bf9f1b1 below, after the logic gained the integrator's part. The whole analog channel is drawn as one macro, and every bench that
 instantiates the channel (chain, noise, step, psrr, peaking, and the model's channel noise)
 simulates the macro's flat extraction, capacitance only, with every leaf, the kit-cell drivers
 and the wiring between them ("extracted macro"). The offset, op-amp noise, loop and bias benches
@@ -84,8 +85,8 @@ leaves (worst residual 0.191 mV here, 0.086 mV on the leaves).
 | Model integrated noise against the transistors, 10 Hz to 100 kHz, 10 kOhm load | at most 1.5 | 0.14688 | dB | ss_cold | 0.030249 | 0.14688 | met on the schematic | model |
 | Self-checking RTL bench of the offset search | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates |
-| Worst setup, hold, recovery or removal slack of the hardened search logic, slow corner, 5% derate | at least 0 | 0.469 | ns | tt | 0.469 | 0.469 | met | routed |
-| Worst setup, hold, recovery or removal slack of the hardened search logic, fast corner, 5% derate | at least 0 | 0.215 | ns | tt | 0.215 | 0.215 | met | routed |
+| Worst setup, hold, recovery or removal slack of the hardened search logic, slow corner, 5% derate | at least 0 | 0.291 | ns | tt | 0.291 | 0.291 | met | routed |
+| Worst setup, hold, recovery or removal slack of the hardened search logic, fast corner, 5% derate | at least 0 | 0.079 | ns | tt | 0.079 | 0.079 | met | routed |
 | Routing, DRC and antenna violations of the hardened search logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
 | Closed-loop peaking of the calibration follower from vcm to out, reset phase, within what 45 deg of phase margin gives | at most 2.34 | 0.93776 | dB | ss_cold | 0.48227 | 0.93776 | met | extracted macro |
 
@@ -362,12 +363,14 @@ Records outside CI:
 | `make plot` | the chain at tt | doc/chain_tt.png | 1.1 min, 1.1 CPU-min |
 
 `.ci/run` builds everything, runs the tests and every sign-off of signoff/ from a clean clone,
-and prints its own CPU and wall time at the end. One run in a clean clone of commit 7e76104 with
-CI=true, an empty HOME and shared/ beside it, on an 8-core machine, took 13.3 minutes of wall
-time (796 s) and 72.2 CPU-minutes (4,241 s user and 91 s system), with 370 tests passed and all
-four sign-offs SIGNOFF PASS. Its spec values equal those of the run on 9d6fee0 behind the tables
-above. CI was not
-run on a machine with fewer cores; its CPU time alone puts a 2-core run at about 40 minutes.
+and prints its own CPU and wall time at the end. One run in a clean clone of commit bf9f1b1 with
+CI=true, an empty HOME and shared/ beside it, on an 8-core machine that also ran other
+simulations, took 19.4 minutes of wall time (1,163 s) and 83.8 CPU-minutes (4,941 s user and
+87 s system), with 396 tests passed and all four sign-offs SIGNOFF PASS. Its spec values equal
+those of the run on 9d6fee0 behind the tables above but for the two slack rows. A run on
+7e76104 on the same machine without other jobs took 13.3 minutes of wall time and 72.2
+CPU-minutes. CI was not run on a machine with fewer cores; its CPU time alone puts a 2-core run
+at about 40 minutes.
 
 ## Files
 
