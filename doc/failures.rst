@@ -528,7 +528,9 @@ Simulation cost
 Supply current with the integrator counting
    That chain run read 160.26 uA at tt with a frame running over the 90 to 100 us window,
    against the locked 160 uA and 147.9 uA for the channel alone, so the first cut of the
-   integrator draws about 12.4 uA while it counts: 5.27 uA in its op-amp, about 2.5 uA of
-   reference packets, and the rest in the comparator, the sign flops and the kit cells, part of
-   it crowbar current in the inverters that square the two RC clock copies. It has to come down
+   integrator draws about 12.4 uA while it counts. A deck of the integrator alone at tt with no
+   input, each branch on its own supply source, gives 12.18 uA: 6.38 uA in the op-amp (5.27 uA
+   idle, the rest in its class-AB output under the packets), 0.78 uA in the two inverters that
+   square the RC clock copies (crowbar current on their slow inputs), 0.30 uA in the comparator,
+   and 4.72 uA in the reference packets (about 2.5 uA) and the kit cells. It has to come down
    by about 1 uA at least before the row can hold.
