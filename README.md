@@ -378,7 +378,7 @@ at about 40 minutes.
 |---|---|
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | meason_sar (search logic) and its d_cosim wrapper |
-| model/ | the Python model of noise, offset trim, the search and finite gain |
+| model/ | the Python model of noise, offset trim, the search, finite gain and the integrator's count |
 | bench/ | ngspice decks, one a bench, the model's decks (bench/model), the logic's testbenches (bench/logic) and the crossings configuration |
 | scripts/ | measurement scripts run after a bench, the model, logic and flow benches, the table and plot scripts, the layout scripts with their shared primitives (scripts/layout) and the flow (scripts/flow) |
 | tests/ | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
