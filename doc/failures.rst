@@ -471,9 +471,9 @@ Fault estimate from the noise gain alone
 Charge-balance integrator
 -------------------------
 
-These entries come from the integrator's block runs (``bench/intamp.sp``), the logic bench and
-short decks of the integrator alone on the schematic at tt. The integrator is not in the
-channel's decks yet.
+These entries come from the integrator's block runs (``bench/intamp.sp``), the logic bench, short
+decks of the integrator's first cut alone at tt on the schematic, and one chain and one frame
+deck with it at tt. The first cut of its reference, Ri and drivers is not in the project yet.
 
 Op-amp offset beyond the trim range
    A W = 30 um lvt PMOS pair with a 1/2 um lvt mirror met the op-amp's budgets at tt but spread
@@ -510,7 +510,8 @@ StrongARM under the trapezoidal rule
    its inputs, gave the wrong decision after every rising clock edge at a 5 ns step and now and
    then at a 20 ns step, and the integrator ran to a rail. At a 1 ns step, or with Gear at 5 or
    20 ns, the copy decided right in all 23 half clocks sampled and yo stayed within 0.72 to
-   1.01 V around vr. The integrator's decks use Gear.
+   1.01 V around vr, so the integrator's decks must run under Gear. The comparator's own
+   extraction under the trapezoidal rule at 20 ns was right in 17 of 18 half clocks sampled.
 
 Simulation cost
    Under Gear at a 20 ns step, the integrator alone took 20.6 s of CPU for 12 us (three runs
