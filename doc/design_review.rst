@@ -407,7 +407,7 @@ severity, the fix, and the run that covers it with its result.
      - high
      - Partial. The integrator's op-amp (meason_intamp) reaches a gain of 156 to 293 over the
        3.5 us evaluate window at the five corners and trims to 0.08 mV or less on the nominal
-       die. Ri with sw_ri, open while run is low, is not in the project's decks yet.
+       die. Ri with sw_ri, open while run is low, is not on the main branch yet.
      - ``signoff sim signoff/meason.toml intamp`` at the five corners on the schematic:
        eval_gain 156 (ss_cold) to 293 (ff_hot), residual -0.08 to +0.05 mV. The chain over the
        seeds with both trimmed residuals is not run, because the integrator is not in the chain.

@@ -473,7 +473,7 @@ Charge-balance integrator
 
 These entries come from the integrator's block runs (``bench/intamp.sp``), the logic bench, short
 decks of the integrator's first cut alone at tt on the schematic, and one chain and one frame
-deck with it at tt. The first cut of its reference, Ri and drivers is not in the project yet.
+deck with it at tt. The first cut of its reference, Ri and drivers is not on the main branch yet.
 
 Op-amp offset beyond the trim range
    A W = 30 um lvt PMOS pair with a 1/2 um lvt mirror met the op-amp's budgets at tt but spread
