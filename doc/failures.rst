@@ -519,8 +519,10 @@ Simulation cost
    About a third is the comparator's decisions and most of the rest the kit cells, since every
    device is evaluated on every Newton iteration. One frame run at tt (the power-up, the seed's
    pulse and the balanced pulse, 594 us, Gear, the channel macro extracted) had not finished
-   when signoff stopped it after 30 minutes (1,800 s of CPU), so the five corners with the
-   planted fault's rerun would take well over 300 CPU-minutes, while CI has about 80 to spare. The
+   when signoff stopped it after 30 minutes (1,800 s of CPU), and neither had a copy with the
+   seed's durations scaled by a quarter and a 20 us balanced pulse (246 us in all). The five
+   corners with the planted fault's rerun would take well over 300 CPU-minutes, while CI has
+   about 80 to spare. The
    chain with the integrator, its clock gated off outside frames and one frame over the supply
    current's window, ran at tt in about 11 CPU-minutes against 110 s for the same deck without
    the integrator (both under Gear, on the 8-core machine shared with CI), and CI runs the chain
