@@ -538,3 +538,18 @@ Supply current with the integrator counting
    square the RC clock copies (crowbar current on their slow inputs), 0.30 uA in the comparator,
    and 4.72 uA in the reference packets (about 2.5 uA) and the kit cells. It has to come down
    by about 1 uA at least before the row can hold.
+
+Packets unequal at ss_cold
+   A first cut of the reference on the older logic timing (branch wip-cbi, bench/cbi.sp with a
+   behavioural op-amp, extracted comparator) read plus and minus packets 0.047% apart at tt but
+   0.224% at ss_cold, against 0.1%. Plate p passes through an NMOS and plate q through a PMOS,
+   because transmission gates leaked into xi from the precharged plate, so the two switches on
+   xi leave different channel charge. Narrower PMOS switches or dummy switches are the fixes
+   to try. The plates float between precharge and dump, and a switch on vr faster than the one
+   on xi dragged the other plate past a rail, where a junction took about 3% of the packet, so
+   the switches on vr are half the width of those on xi. Not fixed yet.
+
+Packets faster than the op-amp
+   A packet reaches xi within a few ns, long before an op-amp of a few uA can move yo, so
+   without more capacitance on xi both xi and yo left the rails. 7.9 pF from xi to vr holds the
+   kick to about 0.15 V at the cost of half the loop's feedback factor.
