@@ -36,11 +36,11 @@ def test_twice_the_offset_is_twice_the_charge(tmp_path):
 
 
 @pytest.mark.parametrize("residual, residual2, zt, message", [
-    (None, "0.1", "24.9", "no residual_mv"),
-    ("0.1", None, "24.9", "no residual2_mv"),
-    ("0.1", "0.1", None, "no zt_kohm"),
+    (None, "0.1", "24.9", "no figure residual_mv"),
+    ("0.1", None, "24.9", "no figure residual2_mv"),
+    ("0.1", "0.1", None, "no figure zt_kohm"),
     ("0.1", "nan?", "24.9", "not a number"),
-    ("nan", "0.1", "24.9", "not a number"),
+    ("nan", "0.1", "24.9", "not a finite number"),
     ("0.1", "0.1", "-3", "not a transimpedance"),
 ])
 def test_missing_or_garbled_figure_fails(tmp_path, residual, residual2, zt, message):
@@ -53,4 +53,4 @@ def test_missing_or_garbled_figure_fails(tmp_path, residual, residual2, zt, mess
 def test_missing_log_fails(tmp_path):
     result = run_post("zero_charge_post.py", tmp_path)
     assert result.returncode != 0
-    assert "no run log" in result.stderr
+    assert "no run.log" in result.stderr
