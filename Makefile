@@ -84,16 +84,23 @@ FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/meason_sar/base
 FLOW_GDS     := $(FLOW_RESULTS)/6_final.gds
 FLOW_LEF     := $(FLOW_RESULTS)/meason_sar.lef
 FLOW_SPICE   := $(BUILD)/spice/meason_sar.spice
-FLOW_SOURCES := rtl/meason_sar.sv $(wildcard scripts/flow/*.mk scripts/flow/*.sdc scripts/flow/*.sh)
+FLOW_VIEWS   := $(FLOW_RESULTS)/meason_sar_slow.lib $(FLOW_RESULTS)/meason_sar_fast.lib
+FLOW_SOURCES := rtl/meason_sar.sv scripts/flow/write_view.tcl \
+  $(wildcard scripts/flow/*.mk scripts/flow/*.sdc scripts/flow/*.sh)
 KIT_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-flow: $(FLOW_GDS) $(FLOW_LEF) $(FLOW_SPICE)
+flow: $(FLOW_GDS) $(FLOW_LEF) $(FLOW_VIEWS) $(FLOW_SPICE)
 
-# The abstract is made in the same call as finish, because a later call of the stock Makefile
-# merges the GDS again.
-$(FLOW_GDS) $(FLOW_LEF) &: $(FLOW_SOURCES)
+# The abstract is made in the same call as finish, because a later call of generate_abstract
+# merges the GDS again. The timing views that generate_abstract writes are then written again,
+# one corner a session, through the stock Makefile's run target.
+$(FLOW_GDS) $(FLOW_LEF) $(FLOW_VIEWS) &: $(FLOW_SOURCES)
 	rm -rf $(BUILD)/flow
 	NUM_CORES=$(FLOW_CORES) scripts/flow/run_flow.sh finish generate_abstract
+	for corner in slow fast; do \
+	  scripts/flow/run_flow.sh run RUN_SCRIPT=$(CURDIR)/scripts/flow/write_view.tcl VIEW_CORNER=$$corner \
+	    RUN_LOG_NAME_STEM=write_view_$$corner || exit 1; \
+	done
 
 # SPICE netlist of the routed block. Yosys runs with TMPDIR=/tmp because its abc can hang under a
 # long TMPDIR.

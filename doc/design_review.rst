@@ -458,4 +458,9 @@ severity, the fix, and the run that covers it with its result.
        corners does not fit CI yet (doc/failures.rst, "Simulation cost").
      - ``make test`` (tests/test_model.py, tests/test_zero_charge_post.py). No frame ran on
        transistors through its end.
-
+   * - AK
+     - The fast timing view carried the slow corner's delays and header (clk to trim[5] 2.18
+       against 0.79 ns).
+     - low
+     - Each view is written in its own corner's session.
+     - Views bench: worst arc −3.6% fast, −2.9% slow, headers match.

@@ -328,6 +328,15 @@ Two asynchronous edges in the reset synchroniser
    combined by an AND ahead of the synchroniser, its only asynchronous clear. The chain at tt
    gives the same ready time (79.55 us) and code (32) as before.
 
+Fast timing view with the slow corner's delays
+   generate_abstract wrote meason_sar_fast.lib with write_timing_model -scene fast in the
+   session that defines both of the flow's scenes, and in OpenROAD 26Q2 that model takes the
+   slow scene's clock and register arrivals and header. Its clk to trim[5] read 2.177 ns at
+   25 fF against 0.794 ns from report_checks at ff_n40C_1v95, and its header gave 1.60 V and
+   100 C. No check read the views, so the views bench now compares them with report_checks, and
+   make flow writes each view again in a session that reads only its own corner's Liberty. The
+   fast view then reads 0.792 ns, within 3.6% on every arc, and the slow view is unchanged.
+
 Calibration follower
 --------------------
 

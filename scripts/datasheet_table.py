@@ -22,6 +22,7 @@ SOURCES = {
     "model": "model",
     "logic": "RTL and gates",
     "flow": "routed",
+    "views": "routed",
 }
 
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot", "fs_hot")

@@ -12,6 +12,7 @@ from flow_bench import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TWO_SCENES = (CASES / "flow_view_fast_two_scenes.lib").read_text()
+ONE_CORNER = (CASES / "flow_view_fast.lib").read_text()
 REPORT = (CASES / "flow_sta_view_fast.txt").read_text()
 KIT_FAST = {"nom_voltage": 1.95, "nom_temperature": -40.0}
 
@@ -70,6 +71,16 @@ def test_header_of_the_two_scene_session_is_caught():
     assert header == {"nom_voltage": 1.60, "nom_temperature": 100.0}
     assert view_bench.header_mismatches(header, KIT_FAST) == ["nom_voltage", "nom_temperature"]
     assert view_bench.header_mismatches(KIT_FAST, dict(KIT_FAST)) == []
+
+
+def test_view_of_one_corner_a_session_agrees():
+    rows = view_bench.compare(view_bench.parse_view(ONE_CORNER), view_bench.parse_arrivals(REPORT))
+    by_arc = {(port, transition): view for port, transition, view, _, _ in rows}
+    assert by_arc[("run", "rise")] == pytest.approx(0.7216, abs=0.0001)
+    assert by_arc[("trim[5]", "rise")] == pytest.approx(0.7922, abs=0.0001)
+    assert view_bench.worst(rows)[:2] == ("strobe", "rise")
+    assert view_bench.worst(rows)[4] == pytest.approx(-1.22, abs=0.01)
+    assert view_bench.header_mismatches(view_bench.parse_header(ONE_CORNER), KIT_FAST) == []
 
 
 def test_view_faster_than_the_report_gives_a_negative_error():

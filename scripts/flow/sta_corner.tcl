@@ -1,9 +1,4 @@
-read_liberty $::env(FLOW_LIBERTY)
-read_verilog $::env(FLOW_NETLIST)
-link_design meason_sar
-read_sdc $::env(FLOW_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(FLOW_SPEF)
+source [file join [file dirname [info script]] sta_load.tcl]
 
 # PARASITICS
 # Drivers without a load, such as the tie cell's unused output, have no parasitics of their own.

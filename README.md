@@ -201,7 +201,8 @@ the channel's cmp back to its cmp. en reaches both blocks from the IP's pin.
 |---|---|---|
 | SPICE netlist | spice/meason_channel.spice with the leaves' files in spice/ (schematic); build/extracted/meason_channel.spice from `signoff extract signoff/channel.toml meason_channel` (extraction, capacitance only) | build/spice/meason_sar.spice (`make flow`, from 6_final.v by scripts/flow/write_spice.tcl) |
 | GDS | build/gds/meason_channel.gds (`make layout`) | build/flow/results/sky130hd/meason_sar/base/6_final.gds (`make flow`) |
-| LEF | build/lef/meason_channel.lef (`make layout`) | build/flow/results/sky130hd/meason_sar/base/meason_sar.lef (`make flow`), with the timing models meason_sar_slow.lib and meason_sar_fast.lib beside it |
+| LEF | build/lef/meason_channel.lef (`make layout`) | build/flow/results/sky130hd/meason_sar/base/meason_sar.lef (`make flow`) |
+| Liberty | | meason_sar_slow.lib (ss_100C_1v60) and meason_sar_fast.lib (ff_n40C_1v95) beside the LEF (`make flow`, scripts/flow/write_view.tcl) |
 | Verilog | | rtl/meason_sar.sv, and the routed netlist 6_final.v beside the GDS |
 | model | model/meason_model.py | |
 
@@ -254,8 +255,20 @@ cells) on a 102.9 × 102.9 µm die, with no routing, DRC or antenna violation (f
 
 `make flow` also writes the block's views listed with the macro's above. The LEF abstract comes
 from the stock flow's generate_abstract step, run in the same call as finish, and the SPICE
-netlist is written from 6_final.v by Yosys (scripts/flow/write_spice.tcl). The flow's pin placer
-spreads the signal pins over all four edges:
+netlist is written from 6_final.v by Yosys (scripts/flow/write_spice.tcl). Each timing view is
+written by OpenSTA's write_timing_model from 6_final.odb, 6_final.sdc and 6_final.spef, with
+propagated clocks and a source latency of zero, in an OpenROAD session that reads only its own
+corner's kit Liberty (scripts/flow/write_view.tcl). The views hold nominal delays, without the
+SDC's 5% derate. The views bench compares every clock-to-output arc at 25 fF with report_checks
+on 6_final.v at the same corner, and each header with the kit Liberty's
+(`signoff sim signoff/meason.toml views`, routed block with its extracted parasitics):
+
+| view | nom_voltage, nom_temperature | clk to run at 25 fF, rise / fall | clk to trim[5] at 25 fF, rise / fall | worst arc against report_checks |
+|---|---|---|---|---|
+| meason_sar_slow.lib | 1.60 V, 100 C | 1.966 / 2.003 ns | 2.318 / 1.877 ns | pkb fall, −2.9% |
+| meason_sar_fast.lib | 1.95 V, −40 C | 0.722 / 0.698 ns | 0.792 / 0.658 ns | pkb rise, −3.6% |
+
+The flow's pin placer spreads the signal pins over all four edges:
 
 | edge | layer | pins |
 |---|---|---|
@@ -350,7 +363,8 @@ case):
 One plain chain run at tt on the macro's flat extraction took 64.7 s of CPU on the 8-core machine
 of the figures below (one ngspice thread, other jobs running).
 One trip-point run of bench/comp_trip.sp on the extracted comparator takes 4 to 6 s of CPU.
-`make flow` took 107 s of CPU and 85 s of wall time at NUM_CORES = 2. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
+`make flow` took 162 s of CPU and 113 s of wall time at NUM_CORES = 2 on the 8-core machine, of
+which the two timing views took about 2 s. `make bench BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make blocks` runs the block benches at tt, and `make signoff` runs the channel's sign-off.
 Records outside CI:
 
