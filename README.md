@@ -54,9 +54,10 @@ All four sign-offs (signoff/meason.toml, signoff/channel.toml, signoff/core.toml
 signoff/leaves.toml) end SIGNOFF PASS. The tables are spec/table.md as `signoff run` wrote them
 in `.ci/run` on a clean clone of commit 9d6fee0, with a netlist column added by
 scripts/datasheet_table.py, except the two slack rows of the search logic, which come from the
-run on bf9f1b1 below, after the logic gained the integrator's part. The whole analog channel is drawn as one macro, and every bench that
-instantiates the channel (chain, noise, step, psrr, peaking, and the model's channel noise)
-simulates the macro's flat extraction, capacitance only, with every leaf, the kit-cell drivers
+run on bf9f1b1, after the logic gained the integrator's part, and the two rows of the search
+logic's timing views, which come from the run on 9b3d3e6 below. The whole analog channel is
+drawn as one macro, and every bench that instantiates the channel (chain, noise, step, psrr,
+peaking, and the model's channel noise) simulates the macro's flat extraction, capacitance only, with every leaf, the kit-cell drivers
 and the wiring between them ("extracted macro"). The offset, op-amp noise, loop and bias benches
 probe or break the circuit between the leaves, so they join the leaves' own extractions in the
 deck ("extracted leaves"). signoff labels a row "on the schematic" when its bench holds kit cells
@@ -89,6 +90,8 @@ leaves (worst residual 0.191 mV here, 0.086 mV on the leaves).
 | Worst setup, hold, recovery or removal slack of the hardened search logic, fast corner, 5% derate | at least 0 | 0.079 | ns | tt | 0.079 | 0.079 | met | routed |
 | Routing, DRC and antenna violations of the hardened search logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
 | Closed-loop peaking of the calibration follower from vcm to out, reset phase, within what 45 deg of phase margin gives | at most 2.34 | 0.93776 | dB | ss_cold | 0.48227 | 0.93776 | met | extracted macro |
+| Largest difference of a timing view's clock-to-output delay at 25 fF from report_checks on the routed netlist at the view's corner, with its kit Liberty and the routed parasitics, no derate | at most 5 | 3.64 | % | tt | 3.64 | 3.64 | met | routed |
+| Nominal voltage and temperature in the timing views that differ from their corner's kit Liberty | at most 0 | 0 |  | tt | 0 | 0 | met | routed |
 
 The stretch row psrr is printed and gates nothing. Its bench (scripts/psrr_search.py) finds the
 code of the power-up search at each corner and reads the rejection there. The op-amp's load
@@ -377,14 +380,13 @@ Records outside CI:
 | `make plot` | the chain at tt | doc/chain_tt.png | 1.1 min, 1.1 CPU-min |
 
 `.ci/run` builds everything, runs the tests and every sign-off of signoff/ from a clean clone,
-and prints its own CPU and wall time at the end. One run in a clean clone of commit bf9f1b1 with
-CI=true, an empty HOME and shared/ beside it, on an 8-core machine that also ran other
-simulations, took 19.4 minutes of wall time (1,163 s) and 83.8 CPU-minutes (4,941 s user and
-87 s system), with 396 tests passed and all four sign-offs SIGNOFF PASS. Its spec values equal
-those of the run on 9d6fee0 behind the tables above but for the two slack rows. A run on
-7e76104 on the same machine without other jobs took 13.3 minutes of wall time and 72.2
-CPU-minutes. CI was not run on a machine with fewer cores; its CPU time alone puts a 2-core run
-at about 40 minutes.
+and prints its own CPU and wall time at the end. One run in a clean clone of commit 9b3d3e6 with
+CI=true, an empty HOME and shared/ beside it, on an 8-core machine without other jobs, took
+12.1 minutes of wall time (724 s) and 65.8 CPU-minutes (3,869 s user and 79 s system), with 422
+tests passed and all four sign-offs SIGNOFF PASS. Its least, typical and greatest figures of
+every row equal those of the run on bf9f1b1 (doc/datasheet_table.rst compared), and it adds the
+two rows of the timing views. CI was not run on a machine with fewer cores; its CPU time alone
+puts a 2-core run at about 35 minutes.
 
 ## Files
 
