@@ -14,7 +14,10 @@ Features
 - ±20 µA input range, out = vcm − Zt·I(elec), Zt about 25 kOhm, driving a 2 pF next stage.
 - Input-referred current noise under 1 nA rms from 10 Hz to 100 kHz with a 10 kOhm source.
 - Offset trimmed at power-up by a 6-bit current DAC and a successive-approximation search,
-  residual under 0.6 mV, ready within 100 µs of the supply ramp.
+  residual under 0.6 mV. ready rises 68 clocks after rst_n is released, so at a 1 MHz clock it
+  comes within 100 µs of the start of the supply ramp when rst_n is released no later than
+  32 µs after that start (the chain bench ramps the supply over 10 µs and releases rst_n at
+  12 µs).
 - The electrode is sensed through a switch that carries no current, so it stays the virtual
   ground whatever the switch resistance.
 - Loop phase margin over 55° with a Randles electrode (Rs 5 kOhm, Rct 10 MOhm, Cdl 1 nF).

@@ -327,6 +327,11 @@ edge of the last evaluate clock. A bit is cleared when out ends above vcm. The c
 applied and run and ready are asserted, about 68 clocks after rst_n. The half unit moves the trip
 point by half an LSB during evaluate only, so the code left in run mode is the nearest one.
 
+At a 1 MHz clock, ready therefore comes within 100 µs of the start of the supply ramp only when
+rst_n is released no later than 32 µs after that start. The chain bench ramps the supply over
+10 µs and releases rst_n at 12 µs, and ready rises at 79.56 µs at worst (fs_hot, extracted macro,
+the clean-clone CI run of 9b3d3e6).
+
 ## Tools
 
 The project needs these tools on the PATH:
